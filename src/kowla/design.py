@@ -16,7 +16,7 @@ ROLES = (
     "clock1_n", "clock1_p", "clock2_n", "clock2_p",
     "input", "tail", "cap", "cap_reset", "reset",
     "latch_tail", "latch_in", "latch_p", "latch_n", "latch_reset",
-    "sr_n", "sr_p", "out_n", "out_p",
+    "buffer_n", "buffer_p", "sr_n", "sr_p", "out_n", "out_p",
 )
 
 
