@@ -194,3 +194,16 @@ def test_unequal_pair_draws_every_unit_at_its_own_width(tmp_path):
     mirrored = diff.transformed(db.Trans(db.Trans.M90))
     assert (mirrored ^ diff).is_empty(), "the pair rows are not symmetric about the cell's axis"
 
+
+# ----------------------------------------------------------------------------
+# Routing
+# ----------------------------------------------------------------------------
+
+def test_twin_risers_are_mirror_images(built):
+    floorplan, _ = built
+    twins = [(channel, net, partner) for channel in floorplan.channels for net, partner in channel.twins.items()]
+    assert twins, "no channel holds a cross-coupled twin"
+    for channel, net, partner in twins:
+        own = sorted((pin.x, *channel.riser(pin)) for pin in channel.pins if pin.net == net)
+        image = sorted((-pin.x, *channel.riser(pin)) for pin in channel.pins if pin.net == partner)
+        assert own == image, f"risers of {net} and {partner} differ"
