@@ -91,6 +91,19 @@ def _um(value, kit):
     return text + kit.length_unit
 
 
+def _junctions(size, kit):
+    """Drain and source areas and perimeters of a finger row whose outer strips are sources."""
+    drains, sources = (size.nf + 1) // 2, size.nf // 2 + 1
+    finger, strip = size.finger, kit.diffusion_um
+    area = lambda count: _number(count * finger * strip, 2 * kit.length_unit)
+    perimeter = lambda count: _number(2 * count * (finger + strip), kit.length_unit)
+    return f"ad={area(drains)} as={area(sources)} pd={perimeter(drains)} ps={perimeter(sources)}"
+
+
+def _number(value, unit):
+    return f"{value:.5f}".rstrip("0").rstrip(".") + unit
+
+
 def render_netlist(spec_path, kit_name, root=ROOT):
     kit = kits.kit(kit_name)
     spec = load_spec(spec_path)
@@ -102,6 +115,7 @@ def render_netlist(spec_path, kit_name, root=ROOT):
         keep_trailing_newline=True,
     )
     environment.filters["um"] = _um
+    environment.filters["junctions"] = _junctions
     template = environment.get_template("comparator.spice.j2")
     shown = path.relative_to(root) if path.is_relative_to(root) else path
     return template.render(kit=kit, d=sizes, design_path=shown)

@@ -20,6 +20,7 @@ class Kit:
     fine_below_um: float
     finger_keyword: str
     length_unit: str
+    diffusion_um: float
 
     def on_grid(self, width_um):
         step = self.fine_grid_um if width_um < self.fine_below_um else self.grid_um
@@ -41,6 +42,7 @@ KITS = {
         fine_below_um=0.0,
         finger_keyword="nf",
         length_unit="",
+        diffusion_um=0.29,
     ),
 }
 
