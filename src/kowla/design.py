@@ -93,6 +93,8 @@ def _um(value, kit):
 
 def _junctions(size, kit):
     """Drain and source areas and perimeters of a finger row whose outer strips are sources."""
+    if isinstance(size, dict):
+        size = Size(float(size["w"]), float(size["l"]), int(size["nf"]))
     drains, sources = (size.nf + 1) // 2, size.nf // 2 + 1
     finger, strip = size.finger, kit.diffusion_um
     area = lambda count: _number(count * finger * strip, 2 * kit.length_unit)
