@@ -15,9 +15,6 @@ OFF_GRID = ROOT / "tests" / "cases" / "comparator_off_grid.spice"
 UNEQUAL  = ROOT / "tests" / "cases" / "comparator_unequal_pair.spice"
 PORTS    = ("inp", "inn", "clk", "outp", "outn", "vdd", "vss")
 
-# Two strip capacities keep the build under a second.
-QUICK = (20, 28)
-
 CONTACTS   = (("sd", "licon", "li1"), ("tap", "licon", "li1"), ("poly", "licon", "li1"), ("li1", "mcon", "met1"),
               ("met1", "via", "met2"), ("met2", "via2", "met3"))
 METALS     = ("li1", "met1", "met2", "met3")
@@ -30,7 +27,7 @@ METALS     = ("li1", "met1", "met2", "met3")
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     path = tmp_path_factory.mktemp("gds") / "comparator_sky130.gds"
-    floorplan, _ = comparator.build(NETLIST, path, capacities=QUICK)
+    floorplan, _ = comparator.build(NETLIST, path)
     layout = db.Layout()
     layout.read(str(path))
     return floorplan, layout
@@ -115,22 +112,32 @@ def test_finger_widths_are_on_the_grid():
 
 
 def test_drawn_gates_have_the_netlist_finger_widths(built):
-    _, layout = built
+    floorplan, layout = built
     top = layout.top_cell()
     poly = db.Region(top.begin_shapes_rec(layout.find_layer(*sky130.LAYERS["poly"])))
     diff = db.Region(top.begin_shapes_rec(layout.find_layer(*sky130.LAYERS["diff"])))
-    widths = {device.finger for device in netlist.read(NETLIST).devices.values()}
+    circuit = netlist.read(NETLIST)
+
+    # a row may draw a device folded into more, narrower fingers, never at another total width
+    placed = [gate.device for row in floorplan.rows for chain in row.chains for gate in chain.gates]
+    totals = {}
+    for device in placed:
+        totals[device.name] = totals.get(device.name, 0) + device.finger
+    for name, total in totals.items():
+        assert total == circuit.device(name).width, f"{name} is drawn {total} nm wide"
+
+    pair = [circuit.device(name) for name in circuit.devices if name not in totals]
+    expected = sorted([device.finger for device in placed]
+                      + [device.finger for device in pair for _ in range(device.nf)])
     gates = (poly & diff).merged()
-    assert gates.count() == sum(device.nf for device in netlist.read(NETLIST).devices.values())
-    for gate in gates.each():
-        box = gate.bbox()
-        assert box.height() % sky130.GRID == 0
-        assert box.height() in widths, f"gate at {box} is {box.height()} nm wide"
+    heights = sorted(gate.bbox().height() for gate in gates.each())
+    assert all(height % sky130.GRID == 0 for height in heights)
+    assert heights == expected
 
 
 def test_off_grid_finger_width_is_refused(tmp_path):
     with pytest.raises(netlist.LayoutError, match=r"xin1 finger width w/nf = 0\.7525 um is off the 5 nm grid"):
-        comparator.build(OFF_GRID, tmp_path / "off_grid.gds", capacities=QUICK)
+        comparator.build(OFF_GRID, tmp_path / "off_grid.gds")
     assert not (tmp_path / "off_grid.gds").exists()
 
 
@@ -166,7 +173,7 @@ def test_drawn_pair_rows_follow_the_plan(built, nets):
 
 def test_unequal_pair_draws_every_unit_at_its_own_width(tmp_path):
     path = tmp_path / "unequal.gds"
-    floorplan, _ = comparator.build(UNEQUAL, path, capacities=QUICK)
+    floorplan, _ = comparator.build(UNEQUAL, path)
     layout = db.Layout()
     layout.read(str(path))
     pair = layout.cell("input_pair")
@@ -199,11 +206,36 @@ def test_unequal_pair_draws_every_unit_at_its_own_width(tmp_path):
 # Routing
 # ----------------------------------------------------------------------------
 
-def test_twin_risers_are_mirror_images(built):
+def metal_of(floorplan, net, layer):
+    region = db.Region()
+    for box in floorplan.router.shapes.get((layer, net), []):
+        region.insert(db.Box(*box))
+    return region.merged()
+
+
+def test_mirrored_nets_are_drawn_as_images(built):
     floorplan, _ = built
-    twins = [(channel, net, partner) for channel in floorplan.channels for net, partner in channel.twins.items()]
-    assert twins, "no channel holds a cross-coupled twin"
-    for channel, net, partner in twins:
-        own = sorted((pin.x, *channel.riser(pin)) for pin in channel.pins if pin.net == net)
-        image = sorted((-pin.x, *channel.riser(pin)) for pin in channel.pins if pin.net == partner)
-        assert own == image, f"risers of {net} and {partner} differ"
+    pair = {floorplan.pair.nets[token][index] for token in "AB" for index in (0, 1)}
+    twins = sorted((net, image) for net, image in floorplan.image.items() if net < image and net not in pair)
+    assert twins, "no net has a mirror image"
+    flip = db.Trans(db.Trans.M90)
+    for net, image in twins:
+        bridged = net in floorplan.guards or image in floorplan.guards
+        for layer in (1, 2, 3):
+            own, other = metal_of(floorplan, net, layer), metal_of(floorplan, image, layer)
+            if bridged:
+                # the two bridges lie on different rows but carry the same metal
+                assert abs(own.area() - other.area()) <= 0.01 * max(own.area(), 1), f"{net} and {image} on met{layer}"
+            else:
+                assert (own.transformed(flip) ^ other).is_empty(), f"{net} and {image} differ on met{layer}"
+
+
+def test_cross_coupled_bridges_lie_between_symmetric_guards(built):
+    floorplan, _ = built
+    assert floorplan.guards, "no cross-coupled net was bridged"
+    flip = db.Trans(db.Trans.M90)
+    for net, (owner, rows) in floorplan.guards.items():
+        guard = metal_of(floorplan, owner, 2)
+        assert not guard.is_empty(), f"no guard drawn for {net}"
+        assert (guard.transformed(flip) ^ guard).is_empty(), f"the guard of {net} is not symmetric"
+        assert len(rows) == 3

@@ -21,7 +21,7 @@ def main(argv=None):
         print(f"kowla.layout: {error}", file=sys.stderr)
         return 2
     print(f"wrote {args.gds}: {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.1f} um2, "
-          f"{len(floorplan.strips)} strips")
+          f"{len(floorplan.rows)} rows")
     return 0
 
 

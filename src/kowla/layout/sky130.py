@@ -55,6 +55,7 @@ PCON_DIFF      = 235     # licon.14 is 190, licon.9 with psdm.5a 235
 LI_WIDTH       = 170     # li.1
 LI_END         = 80      # li.5
 MCON           = 170     # ct.1
+MCON_SPACE     = 190     # ct.2
 M1_MCON        = 45      # m1.4 is 30, the pin wire gives 45
 M1_MCON_END    = 60      # m1.5
 M1_WIDTH       = 140     # m1.1
@@ -77,18 +78,16 @@ IMPLANT_SPACE  = 380     # nsdm.1
 NWELL_PDIFF    = 180     # difftap.8
 NWELL_WIDTH    = 840     # nwell.1
 NWELL_SPACE    = 1270    # nwell.2a
+NPC_SPACE      = 270     # npc.2
 
 # ----------------------------------------------------------------------------
 # Derived sizes
 # ----------------------------------------------------------------------------
 
 PIN_WIDTH   = MCON + 2 * M1_MCON                 # met1 pad of a pin, 260
-WIRE_WIDTH  = M1_WIDTH                           # met1 between pads, kept narrow against coupling
-TRACK_WIDTH = M2_WIDTH                           # met2 between pads, for the same reason
 VIA_PAD     = VIA + 2 * M2_VIA                   # met2 across a via, 260
 VIA2_PAD    = VIA2 + 2 * M2_VIA2                 # met2 under a via2, 280
 M3_WIDTH    = VIA2 + 2 * M3_VIA2                 # met3 pad of a via2, 330
-LINE_WIDTH  = M3_MIN                             # met3 between pads, 300
 CONTACT_PITCH = LICON + LICON_SPACE              # 340
 STRIP_HALF  = LICON // 2 + DIFF_LICON            # diffusion beyond a contact column, 145
 PCON_RISE   = PCON_DIFF + LICON // 2             # diffusion edge to poly contact centre, 320
@@ -149,12 +148,12 @@ def licons_down(top, bottom):
     return [top - LICON // 2 - index * CONTACT_PITCH for index in range(count)]
 
 
-def contact_column(canvas, x, bottom, top, from_top=True):
-    """Licons and li1 over a diffusion strip whose edges are bottom and top."""
+def contact_column(canvas, x, bottom, top, from_top=True, count=None):
+    """Licons and li1 over a diffusion strip whose edges are bottom and top, at most count of them."""
     inner_top, inner_bottom = top - DIFF_LICON, bottom + DIFF_LICON
     if inner_top - inner_bottom < LICON:
         raise ValueError(f"diffusion of {top - bottom} nm is too narrow for a contact")
-    centres = licons_down(inner_top, inner_bottom)
+    centres = licons_down(inner_top, inner_bottom)[:count]
     if not from_top:
         centres = [inner_bottom + inner_top - centre for centre in centres]
     for y in centres:
@@ -167,18 +166,6 @@ def contact_column(canvas, x, bottom, top, from_top=True):
 def mcon(canvas, x, y):
     canvas.centred("mcon", x, y, MCON, MCON)
     canvas.centred("met1", x, y, PIN_WIDTH, MCON + 2 * M1_MCON_END)
-
-
-def via1(canvas, x, y):
-    canvas.centred("via", x, y, VIA, VIA)
-    canvas.centred("met1", x, y, PIN_WIDTH, 2 * VIA_REACH)
-    canvas.centred("met2", x, y, VIA + 2 * M2_VIA_END, VIA_PAD)
-
-
-def via2(canvas, x, y):
-    canvas.centred("via2", x, y, VIA2, VIA2)
-    canvas.centred("met2", x, y, VIA2 + 2 * M2_VIA2_END, VIA2_PAD)
-    canvas.centred("met3", x, y, M3_WIDTH, M3_WIDTH)
 
 
 def poly_contact(canvas, x, y, pad_width=None):
@@ -207,18 +194,19 @@ def diffusion(canvas, kind, left, bottom, right, top):
                left - IMPLANT, bottom - IMPLANT, right + IMPLANT, top + IMPLANT)
 
 
-def tap(canvas, kind, left, bottom, right, top):
-    """A tap of kind 'n' (n+ in nwell) or 'p' (p+ in substrate), contacted."""
-    canvas.box("tap", left, bottom, right, top)
-    canvas.box("nsdm" if kind == "n" else "psdm",
-               left - IMPLANT, bottom - IMPLANT, right + IMPLANT, top + IMPLANT)
-    x = (left + right) // 2
-    centres = licons_down(top - DIFF_LICON, bottom + DIFF_LICON)
-    for y in centres:
-        canvas.centred("licon", x, y, LICON, LICON)
-    canvas.box("li1", x - LI_WIDTH // 2, min(centres) - LICON // 2 - LI_END,
-               x + LI_WIDTH // 2, max(centres) + LICON // 2 + LI_END)
-    return centres
+def horizontal_tap(canvas, kind, left, y, right):
+    """A tap strip along x centred on y, contacted along its length and covered in li1."""
+    half = (LICON + 2 * DIFF_LICON) // 2
+    canvas.box("tap", left, y - half, right, y + half)
+    canvas.box("nsdm" if kind == "n" else "psdm", left - IMPLANT, y - half - IMPLANT, right + IMPLANT, y + half + IMPLANT)
+    usable = right - left - 2 * TAP_LICON
+    count = max(1, (usable - LICON) // CONTACT_PITCH + 1)
+    start = (left + right) // 2 - (count - 1) * CONTACT_PITCH // 2
+    for number in range(count):
+        canvas.centred("licon", start + number * CONTACT_PITCH, y, LICON, LICON)
+    end = (count - 1) * CONTACT_PITCH // 2 + LICON // 2 + LI_END
+    canvas.box("li1", min(left + DIFF_LICON, (left + right) // 2 - end), y - LI_WIDTH // 2,
+               max(right - DIFF_LICON, (left + right) // 2 + end), y + LI_WIDTH // 2)
 
 
 def implants(canvas):
@@ -233,6 +221,14 @@ def implants(canvas):
     for name, region in regions.items():
         canvas.cell.shapes(canvas.layer(name)).clear()
         canvas.fill(name, region.merged())
+
+
+def merge_gaps(canvas, name, space):
+    """Close gaps of one layer narrower than its spacing rule."""
+    close = space // 2 + GRID
+    region = canvas.region(name).merged().sized(close).sized(-close)
+    canvas.cell.shapes(canvas.layer(name)).clear()
+    canvas.fill(name, region)
 
 
 def wells(canvas):
