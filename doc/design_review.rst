@@ -10,7 +10,7 @@ Design review of the quantizer
 1. Review of the plan
 =====================
 
-The quantizer plan was read by three reviewers before any design work, each hunting one kind of failure (ordinary operation, limits and mode changes, budgets), with hand calculations from the kits' model cards and no simulation. A second reading of the plan and the specification raised the output-load case (row 12). Rows 13 to 15 are changes that the SKY130 first sizing made to the plan, and they are open for review by a reviewer who has only the requirements and the plan.
+The quantizer plan was read by three reviewers before any design work, each hunting one kind of failure (ordinary operation, limits and mode changes, budgets), with hand calculations from the kits' model cards and no simulation. A second reading of the plan and the specification raised the output-load case (row 12). Rows 13 to 15 are changes that the SKY130 first sizing made to the plan. They were read by one further reviewer, who was given the requirements, the plan and those three changes, and whose findings are rows 16 to 23.
 
 Each case is listed in the table below with its severity, the fix or the reason for none, and the test or run that covers it.
 
@@ -37,7 +37,7 @@ Each case is listed in the table below with its severity, the fix or the reason 
      - A trnoise source whose bandwidth is taken from a static .noise output pole is almost frozen over one decision and reads a quarter of the true noise.
      - high
      - NT at most a tenth of the integration time, rms from the white .noise density, the source between hold capacitor and gate, reset and latch noise added, and a clock period of 40 ns or less.
-     - ``test_source_matches_noise_on_a_static_rc``, ``test_noise_agrees_at_half_the_step``, ``test_noise_lies_near_the_hand_value``; the noise row at every corner.
+     - ``test_source_matches_noise_on_a_static_rc``, ``test_noise_agrees_at_half_the_step``, ``test_noise_lies_near_the_hand_value`` (a listed miss, see the SKY130 datasheet, section 6); the noise row at every corner.
    * - 4
      - The SKY130 energy budget left out the channel charge of an input pair driven into triode, and realistic sizes gave 136 to 180 fJ.
      - high
@@ -98,3 +98,43 @@ Each case is listed in the table below with its severity, the fix or the reason 
      - low
      - The capacitive tail alone bounds the integration. Schematic runs at 4 us periods gave less energy without the cut-off at tt and at ff_hot.
      - The energy row at every corner.
+   * - 16
+     - The tail capacitor does not end the integration before the latch decides. dip and din fall to about 0.2 V, so the input pair ends each decision in triode and draws its channel charge from the inputs.
+     - medium
+     - None in this sizing. The decision is taken before the pair leaves saturation, and the cost appears as energy and kickback, both measured on the extracted layout.
+     - The energy and kickback rows at every corner.
+   * - 17
+     - The preamp gain at the latch turn-on is 6 to 13, below the plan's figure, so the latch's own offset and noise weigh more at the input.
+     - medium
+     - The latch input pair is sized for its share at the lowest gain (row 6). The noise bench measures the gain at each corner and refers the latch noise with it.
+     - The offset rows and the noise row at every corner.
+   * - 18
+     - The input pair drawn as eight 0.84 um fingers a side has about 40 % more VT mismatch than one wide device, because the kit's mismatch scales with finger width.
+     - medium
+     - Accepted. The first sizing predicts 4.1 mV for the pair as drawn, and the offset rows run on the extracted netlist.
+     - The offset_sigma and offset_sigma_corners rows.
+   * - 19
+     - The latch's cross-coupled NMOS at 0.42/0.15 um has a large VT spread of its own.
+     - medium
+     - None. Its share reaches the input divided by the preamp gain and the latch input gain, and the offset rows hold it.
+     - The offset rows at every corner.
+   * - 20
+     - While the latch regenerates, lp and ln both start to rise, so both buffer outputs can fall for a moment and both comparator outputs go low together.
+     - low
+     - None in this sizing. The overlap ends within the delay of the set-reset latch, and a flip-flop that samples outp must wait for the delay row's figure in any case.
+     - Not tested. The delay and energy benches judge only the settled outputs.
+   * - 21
+     - Off-state leakage was budgeted per device, not per micrometre of width, and grows quickly with temperature.
+     - low
+     - The energy bench measures the whole cell over a 4 us period, which includes the leakage of every device.
+     - The energy row at ff_hot and the energy_125c stretch row.
+   * - 22
+     - The 5 fF output load of row 12 is a figure of the project, not of the specification.
+     - low
+     - Stated as such in the spec file and the datasheet. A user with another load changes the spec file, and every bench follows it.
+     - The generated bench parameters, rebuilt and compared in every sign-off run.
+   * - 23
+     - The schematic energy of this sizing already lies near 150 fJ, so the wiring of any layout takes it past the limit.
+     - high
+     - No fix yet. The energy row is pending with its extracted figure.
+     - The energy row at every corner, pending.
