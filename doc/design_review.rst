@@ -136,5 +136,5 @@ Each case is listed in the table below with its severity, the fix or the reason 
    * - 23
      - The schematic energy of this sizing already lies near 150 fJ, so the wiring of any layout takes it past the limit.
      - high
-     - No fix yet. The energy row is pending with its extracted figure.
+     - No fix. Three recorded attempts on sizes and floorplan did not reach the limit (SKY130 datasheet, section 7), and the row is pending with its extracted figure.
      - The energy row at every corner, pending.

@@ -384,6 +384,13 @@ def test_noise_agrees_at_half_the_step(runs):
     assert runs["half"]["sigma"] == pytest.approx(runs["base"]["sigma"], rel=0.10)
 
 
+# The estimate is sqrt(S / (2 T_int)) from the .noise density alone, so it
+# does not pass through the sources, the transient or the fit.
+def test_noise_lies_near_the_noise_estimate(runs):
+    ratio = runs["base"]["sigma"] / runs["base"]["estimate"]
+    assert 1 / 1.4 <= ratio <= 1.4
+
+
 # Listed miss: at tt the bench gives 0.476 mV against a hand value of
 # 0.781 mV, a ratio of 0.61. The hand value takes the pair's gm/ID at the
 # latch turn-on for the whole integration, while the pair starts the phase at
