@@ -362,7 +362,7 @@ Three attempts were made on a separate copy of this tree to bring both rows with
 
 The routable floorplans all gave 56 to 64 fF of wiring. About 2.75 fF of the 4.7 fF on dip lies inside the input pair itself, between its drain and tail strips. With the extracted capacitances of one group of nets removed at a time, the ss_cold delay fell from 4.61 ns to 3.37 ns at best (the latch nets), and with every wiring capacitance scaled to 30 % the harness still gave 2.72 ns and 214 fJ. On the schematic, every device at its least size with the tail capacitor at L = 3 um gave 152 fJ at ff_hot and 3.04 ns at ss_cold, while this sizing gives 188 fJ and 1.97 ns. Within this topology, with the 6.72 um input pair of eight fingers and the 5 fF loads, the two rows could not be met together in these attempts, and both stay missed with the figures of section 6.
 
-The noise bench misses the hand value of the stage equations. On the schematic at tt it gives 0.48 mV against 0.78 mV by hand, a ratio of 0.61, outside the factor of 1.3 that its test asks, so ``test_noise_lies_near_the_hand_value`` is kept as an expected failure. The hand value takes the pair's gm/ID at the latch turn-on for the whole integration. The bench stays within a factor of 1.4 of the estimate from its own .noise density, sqrt(S/(2 T_int)), which ``test_noise_lies_near_the_noise_estimate`` checks.
+The noise bench misses the hand value of the stage equations. On the schematic at tt it gives 0.48 mV against 0.78 mV from the stage equation of section 3.2, a ratio of 0.61, outside the factor of 1.3 that its test asks, so ``test_noise_lies_near_the_hand_value`` is kept as an expected failure. The hand value takes the pair's gm/ID at the latch turn-on for the whole integration. The bench stays within a factor of 1.4 of the estimate from its own .noise density, sqrt(S/(2 T_int)), which ``test_noise_lies_near_the_noise_estimate`` checks.
 
 Both outputs can be low together for a moment while the latch regenerates (design review, row 20). No bench checks this.
 
