@@ -386,4 +386,6 @@ The times of the CI run of section 6 are listed in the table below. The machine 
    * - whole CI run (``bash .ci/run``)
      - 23 min 41 s
 
+The CI run of commit 6236def, which changed only documents, one test, the spec file's comments and the pending list, gave the same figures at every corner, with pytest in 5 min 51 s, the spec check in 9 min 35 s, the faults in 2 min 52 s and the whole run in 18 min 58 s, while no other simulation ran on the machine.
+
 One noise bench run on the extracted netlist takes 390 to 440 CPU seconds at each corner, of which the counting run of 2000 decisions is most.
