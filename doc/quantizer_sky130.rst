@@ -209,13 +209,13 @@ The source was chosen over ngspice's own trnoise because trnoise does not repeat
 5. Layout
 =========
 
-The layout is drawn by ``src/kowla/layout/`` with klayout.db from ``cells/comparator_sky130.spice`` (``make layout``), with its own SKY130 device primitives and no kit cell or PCell. The cell is 9.46 um wide and 26.04 um high (246.3 um^2), within the 1000 um^2 area row.
+The layout is drawn by ``src/kowla/layout/`` with klayout.db from ``cells/comparator_sky130.spice`` (``make layout``), with its own SKY130 device primitives and no kit cell or PCell. In the CI run of section 6, ``make layout`` drew a cell 9.46 um wide and 26.04 um high (246.3 um^2), within the 1000 um^2 area row.
 
 The input pair sits at the top in two rows, ABBA over BAAB, each device drawn as eight 0.84/0.5 um units with its drain inside the unit and a dummy at each row end on the tail net. A closed p+ tap ring on vss (9.21 by 5.62 um) surrounds the pair. Below it, five rows follow the signal flow: the latch NMOS with the preamp tail switch and the buffer NMOS, the latch PMOS with the preamp resets and the buffer PMOS, the PMOS and NMOS of the clock buffer, set-reset latch and output inverters, and the tail capacitor with its reset. The devices are placed as mirror pairs about the cell's vertical axis, with the shared devices (tail switch, latch tail, clock buffer) centred on it, and the router draws dip and din, xp and xn, lp and ln, and the set-reset and output nets as mirror images on met1 to met3. Every port is labelled on metal.
 
-The own layout rule check (``make layout-check``) finds the ring closed and on vss, both pair rows ending in dummies, and the drain nets dip and din equal at 1.0605 um^2 of diffusion, 10.37 um of perimeter and 9 gate edges each.
+In the same run, the own layout rule check (``make layout-check``) found the ring closed and on vss, both pair rows ending in dummies, and the drain nets dip and din equal at 1.0605 um^2 of diffusion, 10.37 um of perimeter and 9 gate edges each.
 
-The extracted wiring adds 58.9 fF of capacitance in all, of which 32.4 fF touches vss and 12.9 fF vdd. The largest shares on switching nets are listed in the table below, each the sum of the net's capacitances to every other net.
+The extracted netlist of that run's sign-off adds 58.9 fF of wiring capacitance in all, of which 32.4 fF touches vss and 12.9 fF vdd. The largest shares on switching nets are listed in the table below, each the sum of the net's capacitances to every other net.
 
 .. list-table::
    :header-rows: 1
