@@ -24,11 +24,11 @@ all: views layout layout-check signoff
 .PHONY: views cells
 views: .venv/bin/kowla
 	$(KOWLA) netlist $(SPEC) --kit sky130 --out build/cells
-	$(KOWLA) benchparams $(SPEC) --out build/benches
+	$(KOWLA) benches $(SPEC) --out build/benches
 
 cells: .venv/bin/kowla
 	$(KOWLA) netlist $(SPEC) --kit sky130 --out cells
-	$(KOWLA) benchparams $(SPEC) --out benches
+	$(KOWLA) benches $(SPEC) --out benches
 
 # ----------------------------------------------------------------------------
 # Layout

@@ -1,15 +1,18 @@
 * energy bench of the quantizer comparator
 * ----------------------------------------------------------------------------
-* energy.sp    Supply energy per decision at the application clock
+* energy.sp    Supply and clock energy per decision at the application clock
 * ----------------------------------------------------------------------------
+* Rendered by kowla benches from templates/benches/energy.sp.j2 and
+* templates/benches/decision.sp.j2; edit those and render again.
 
 .include "accelerometer_quantizer.spice"
 
 * ----------------------------------------------------------------------------
 * Timing and accuracy
 * ----------------------------------------------------------------------------
-* The trip point is found at a short high phase, and the energy is taken at
-* the application clock. The reset phase is the application's in both.
+* The reset phase is as long as the application's, because the preamp tail
+* floats while clk is low and its state at the edge moves the trip point.
+* A decision needs only the short high phase.
 
 .param thigh = 10n
 .param tlow  = {0.5/fclk}
@@ -21,7 +24,8 @@
 .csparam fclk   = {fclk}
 
 * Steps follow the truncation error, and tmax only bounds the idle phases.
-* The default tolerances move the trip point by several millivolts.
+* The default tolerances move the trip point by several millivolts, because
+* the preamp output difference is a small part of its swing.
 .option reltol=1e-4 trtol=1
 
 * ----------------------------------------------------------------------------
@@ -53,42 +57,75 @@ cloadn outn 0 {cload}
 * Trial sequence
 * ----------------------------------------------------------------------------
 * Each trial is one decision at the conditioning input, then one at the
-* trial input. vdiff holds half the differential input.
-
-let tchange = tlow + thigh
-let tramp   = tchange + 1n
-let tstop   = 2*tlow + 2*thigh - 1n
-let edge    = 2*tlow + thigh
+* trial input, read 1 ns before the clock falls. vdiff holds half the
+* differential input. A read takes outp and outn only when they are
+* complementary and each lies within a tenth of the supply of its rail.
+* Any other read makes the run void. ngspice drops a vector made after a
+* tran at the next destroy, so every vector is made here first.
 
 let bound      = 0.15
 let resolution = 50u
+let rail       = 0.1*supply
+let half       = supply/2
+let opening    = tlow - 1n
+let phase      = thigh
 let trips      = vector(2)
 let bracketed  = 1
+let valid      = 1
+let stopped    = 0
+let late       = 0
+let wrong      = 0
 let side       = 0
+let held       = 0
+let trip       = 0
 let x          = 0
 let lo         = 0
 let hi         = 0
 let trial      = 0
-let trip       = 0
 let trip_mv    = 0
-let half       = supply/2
-let clock      = 1/fclk
-let wave       = vector(18)
-let level      = 0
-let step       = 0
-let from       = 0
+let printing   = 1
+let period     = 0
+let width      = 0
+let shut       = 0
+let tchange    = 0
+let tramp      = 0
+let edge       = 0
+let tread      = 0
+let first      = 0
+let second     = 0
+let third      = 0
+let falling    = 0
+let changed    = 0
+let index      = 0
+let p          = 0
+let n          = 0
+let high       = 0
+let low        = 0
 let missed     = 0
 let toggles    = 0
 
 * ----------------------------------------------------------------------------
 * Trip point, from bisections after a low and after a high decision
 * ----------------------------------------------------------------------------
+* Close to the trip point the latch can still be deciding at the read. A
+* trial whose outputs are off their rails is therefore decided again with
+* the application's high phase, and only an output off its rail there makes
+* the run void.
+*
+* A decision that comes only after the short high phase is read as the held
+* conditioning decision, which pulls each bisection away from the trip point
+* by the same amount in opposite directions. One resolution step past the
+* end of each bracket that reads like the conditioning decision, the input
+* is therefore decided once more with the application's high phase, as long
+* as its reset. A different decision there means that late decisions moved
+* the bracket by more than the resolution, and the run is void. Within the
+* last microvolts every latch is slow, and that stays inside the step.
 
 foreach before -0.1 0.1
   let lo = -bound
   let hi = bound
   let trial = 0
-  while (bracketed eq 1) and ((trial lt 2) or (hi - lo gt resolution))
+  while (bracketed eq 1) and (valid eq 1) and (stopped eq 0) and (late eq 0) and ((trial lt 2) or (hi - lo gt resolution))
     if trial eq 0
       let x = lo
     else
@@ -98,20 +135,77 @@ foreach before -0.1 0.1
         let x = (lo + hi)/2
       end
     end
+    let period  = tlow + phase
+    let width   = phase - 50p
+    let shut    = phase + tlow/2 + 1n - 50p
+    let tchange = tlow + phase
+    let tramp   = tchange + 1n
+    let edge    = tchange + tlow
+    let tread   = edge + phase - 1n
+    alter @vclk[pulse] = [ 0 $&supply $&tlow 50p 50p $&width $&period ]
+    alter @vhold[pulse] = [ 1 0 $&opening 50p 50p $&shut $&period ]
     let first  = $before/2
     let second = x/2
     alter @vdiff[pwl] = [ 0 $&first $&tchange $&first $&tramp $&second ]
     destroy all
-    tran 10p $&tstop 0 $&tmax
-    let last = length(time) - 1
-    let high = v(outp)[last] gt v(outn)[last]
+    tran 10p $&tread 0 $&tmax
+    let index = floor(mean(time le tread)*length(time) + 0.5) - 1
+    let p     = v(outp)[index]
+    let n     = v(outn)[index]
+    let high  = (p ge supply - rail)*(n le rail)
+    let low   = (p le rail)*(n ge supply - rail)
+    if time[length(time) - 1] lt tread - 1p
+      let stopped = 1
+      let high    = 0
+      let low     = 0
+      echo "the transient stopped before the read at $&tread s"
+    end
+    if (stopped eq 0) and ((high + low) eq 0)
+      let valid = 0
+      echo "outputs off their rails at $&tread s, outp $&p V and outn $&n V"
+    end
+    if (valid eq 0) and (stopped eq 0)
+      echo "decided again with a high phase of $&tlow s"
+      let valid = 1
+      let phase = tlow
+      let period  = tlow + phase
+      let width   = phase - 50p
+      let shut    = phase + tlow/2 + 1n - 50p
+      let tchange = tlow + phase
+      let tramp   = tchange + 1n
+      let edge    = tchange + tlow
+      let tread   = edge + phase - 1n
+      alter @vclk[pulse] = [ 0 $&supply $&tlow 50p 50p $&width $&period ]
+      alter @vhold[pulse] = [ 1 0 $&opening 50p 50p $&shut $&period ]
+      let first  = $before/2
+      let second = x/2
+      alter @vdiff[pwl] = [ 0 $&first $&tchange $&first $&tramp $&second ]
+      destroy all
+      tran 10p $&tread 0 $&tmax
+      let index = floor(mean(time le tread)*length(time) + 0.5) - 1
+      let p     = v(outp)[index]
+      let n     = v(outn)[index]
+      let high  = (p ge supply - rail)*(n le rail)
+      let low   = (p le rail)*(n ge supply - rail)
+      if time[length(time) - 1] lt tread - 1p
+        let stopped = 1
+        let high    = 0
+        let low     = 0
+        echo "the transient stopped before the read at $&tread s"
+      end
+      if (stopped eq 0) and ((high + low) eq 0)
+        let valid = 0
+        echo "outputs off their rails at $&tread s, outp $&p V and outn $&n V"
+      end
+      let phase = thigh
+    end
     if trial eq 0
       if high eq 1
         let bracketed = 0
       end
     else
       if trial eq 1
-        if high eq 0
+        if low eq 1
           let bracketed = 0
         end
       else
@@ -125,29 +219,73 @@ foreach before -0.1 0.1
     let trial = trial + 1
   end
   let trips[side] = (lo + hi)/2
+
+  if (bracketed eq 1) and (valid eq 1) and (stopped eq 0) and (late eq 0)
+    let x = lo - resolution
+    let held = 0
+    if $before gt 0
+      let x = hi + resolution
+      let held = 1
+    end
+    let phase = tlow
+    let period  = tlow + phase
+    let width   = phase - 50p
+    let shut    = phase + tlow/2 + 1n - 50p
+    let tchange = tlow + phase
+    let tramp   = tchange + 1n
+    let edge    = tchange + tlow
+    let tread   = edge + phase - 1n
+    alter @vclk[pulse] = [ 0 $&supply $&tlow 50p 50p $&width $&period ]
+    alter @vhold[pulse] = [ 1 0 $&opening 50p 50p $&shut $&period ]
+    let first  = $before/2
+    let second = x/2
+    alter @vdiff[pwl] = [ 0 $&first $&tchange $&first $&tramp $&second ]
+    destroy all
+    tran 10p $&tread 0 $&tmax
+    let index = floor(mean(time le tread)*length(time) + 0.5) - 1
+    let p     = v(outp)[index]
+    let n     = v(outn)[index]
+    let high  = (p ge supply - rail)*(n le rail)
+    let low   = (p le rail)*(n ge supply - rail)
+    if time[length(time) - 1] lt tread - 1p
+      let stopped = 1
+      let high    = 0
+      let low     = 0
+      echo "the transient stopped before the read at $&tread s"
+    end
+    if (stopped eq 0) and ((high + low) eq 0)
+      let valid = 0
+      echo "outputs off their rails at $&tread s, outp $&p V and outn $&n V"
+    end
+    if (valid eq 1) and (stopped eq 0) and (high ne held)
+      let late = 1
+      echo "at $&x V the decision changes with a high phase of $&tlow s"
+    end
+    let phase = thigh
+  end
   let side = side + 1
 end
+let trip    = (trips[0] + trips[1])/2
+let trip_mv = 1000*trip
 
-* ----------------------------------------------------------------------------
-* Energy over four periods at the application clock
-* ----------------------------------------------------------------------------
-* Five decisions alternate at 1 mV either side of the trip point. The first
-* sets the latch, and the window holds the four after it. It starts a
-* quarter of the reset phase before the second rising edge.
+if (bracketed eq 1) and (valid eq 1) and (stopped eq 0) and (late eq 0)
 
-if bracketed eq 1
+  * --------------------------------------------------------------------------
+  * Energy over four periods at the application clock
+  * --------------------------------------------------------------------------
+  * Five decisions alternate at 1 mV either side of the trip point. The first
+  * sets the latch, and the window holds the four after it. It starts a
+  * quarter of the reset phase before the second rising edge.
+
   destroy all
-  let trip    = (trips[0] + trips[1])/2
-  let trip_mv = 1000*trip
-  echo "trip_mv = $&trip_mv"
-
-  let width = clock/2 - 50p
-  let shut  = clock/2 + tlow/2 + 1n - 50p
-  let open  = tlow - 1n
+  let clock   = 1/fclk
+  let width   = clock/2 - 50p
+  let shut    = clock/2 + tlow/2 + 1n - 50p
   alter @vclk[pulse] = [ 0 $&supply $&tlow 50p 50p $&width $&clock ]
-  alter @vhold[pulse] = [ 1 0 $&open 50p 50p $&shut $&clock ]
+  alter @vhold[pulse] = [ 1 0 $&opening 50p 50p $&shut $&clock ]
 
   * inputs change at each falling edge, while the switch is open
+  let wave  = vector(18)
   let level = -1m
   let wave[1] = (trip + level)/2
   let step = 1
@@ -167,6 +305,32 @@ if bracketed eq 1
   let stop  = until + 100n
   tran 10p $&stop 0 $&tmax
 
+  * each decision of the window read 1 ns before the clock falls
+  let step = 1
+  while step lt 5
+    let tread = tlow + step*clock + clock/2 - 1n
+    let index = floor(mean(time le tread)*length(time) + 0.5) - 1
+    let p     = v(outp)[index]
+    let n     = v(outn)[index]
+    let high  = (p ge supply - rail)*(n le rail)
+    let low   = (p le rail)*(n ge supply - rail)
+    if time[length(time) - 1] lt tread - 1p
+      let stopped = 1
+      let high    = 0
+      let low     = 0
+      echo "the transient stopped before the read at $&tread s"
+    end
+    if (stopped eq 0) and ((high + low) eq 0)
+      let valid = 0
+      echo "outputs off their rails at $&tread s, outp $&p V and outn $&n V"
+    end
+    if (valid eq 1) and (stopped eq 0) and (high ne (step - 2*floor(step/2)))
+      let wrong = 1
+      echo "the decision at $&tread s is not the one that the input asks for"
+    end
+    let step = step + 1
+  end
+
   * one output toggle in each period of the window
   let above  = v(outp) gt half
   let points = length(above)
@@ -175,7 +339,7 @@ if bracketed eq 1
   let step = 0
   while step lt 4
     let begin  = from + step*clock
-    let inside = (later gt begin) * (later le begin + clock)
+    let inside = (later gt begin)*(later le begin + clock)
     let count  = floor(mean(flips*inside)*(points - 1) + 0.5)
     if count ne 1
       let missed = missed + 1
@@ -183,30 +347,74 @@ if bracketed eq 1
     let toggles = toggles + count
     let step = step + 1
   end
-  echo "toggles = $&toggles"
 
-  * The supply charge is summed by the trapezoidal rule over the simulated
+  * The charges are summed by the trapezoidal rule over the simulated
   * points. meas integ reads up to 20 % off at the coarse steps of the idle
-  * phases.
-  let current = i(vdd)
+  * phases. Each step's sum is exact for a capacitor under the trapezoidal
+  * method, although the current rings from step to step in the idle phases,
+  * so no sum may clip the current. The clock source counts as a driver from
+  * vdd would, by the charge that it sends into clk from the middle of the
+  * reset before each rising edge to the middle of the high phase after it.
   let earlier = time[0,points - 2]
+  let window  = (earlier ge from)*(later le until)
+  let current = i(vdd)
   let segment = (current[1,points - 1] + current[0,points - 2])*(later - earlier)/2
-  let window  = (earlier ge from) * (later le until)
-  let charge  = mean(segment*window)*(points - 1)
-
-  * a missed toggle leaves out the set-reset latch, so the figure is void
-  if missed eq 0
-    let energy_fj = -1e15*supply*charge/4
-  else
-    echo "the output did not toggle at every decision"
-    meas tran toggled when v(outp) = -1
-    let energy_fj = toggled
+  let charge  = -mean(segment*window)*(points - 1)
+  let current = i(vclk)
+  let segment = (current[1,points - 1] + current[0,points - 2])*(later - earlier)/2
+  let clocked = 0
+  let step = 1
+  while step lt 5
+    let rise    = tlow + step*clock
+    let rising  = (earlier ge rise - tlow/2)*(later le rise + clock/4)
+    let clocked = clocked - mean(segment*rising)*(points - 1)
+    let step = step + 1
   end
-  echo "energy_fj = $&energy_fj"
-else
-  * without a bracket this measure finds nothing, and the run is void
+  let clock_fj  = 1e15*supply*clocked/4
+  let energy_fj = 1e15*supply*(charge + clocked)/4
+end
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+* A void run prints no figure. Its failed measure names the reason.
+
+let printing = 1
+if stopped eq 1
+  echo "a transient stopped before its read"
+  meas tran stopped_transient find v(outp) at=-1
+  let printing = 0
+end
+if (printing eq 1) and (bracketed eq 0)
   echo "no trip point within +/-150 mV"
-  meas tran trip_mv when v(outp) = -1
+  meas tran no_trip_point find v(outp) at=-1
+  let printing = 0
+end
+if (printing eq 1) and (valid eq 0)
+  echo "an output was read off its rail"
+  meas tran outputs_off_rails find v(outp) at=-1
+  let printing = 0
+end
+if (printing eq 1) and (late eq 1)
+  echo "a decision came after the high phase"
+  meas tran late_decision find v(outp) at=-1
+  let printing = 0
+end
+if (printing eq 1) and (missed gt 0)
+  echo "the output did not toggle at every decision"
+  meas tran missed_toggle find v(outp) at=-1
+  let printing = 0
+end
+if (printing eq 1) and (wrong eq 1)
+  echo "a decision differs from the sign of its input"
+  meas tran wrong_decision find v(outp) at=-1
+  let printing = 0
+end
+if printing eq 1
+  echo "trip_mv = $&trip_mv"
+  echo "toggles = $&toggles"
+  echo "clock_fj = $&clock_fj"
+  echo "energy_fj = $&energy_fj"
 end
 
 .endc

@@ -2,6 +2,8 @@
 * ----------------------------------------------------------------------------
 * kickback.sp    Disturbance of the held inputs by a decision
 * ----------------------------------------------------------------------------
+* Rendered by kowla benches from templates/benches/kickback.sp.j2 and
+* templates/benches/decision.sp.j2; edit those and render again.
 
 .include "accelerometer_quantizer.spice"
 
@@ -10,6 +12,7 @@
 * ----------------------------------------------------------------------------
 * The reset phase is as long as the application's, because the preamp tail
 * floats while clk is low and its state at the edge moves the trip point.
+* A decision needs only the short high phase.
 
 .param thigh = 10n
 .param tlow  = {0.5/fclk}
@@ -28,7 +31,8 @@
 .csparam window_margin = {window_margin}
 
 * Steps follow the truncation error, and tmax only bounds the idle phases.
-* The default tolerances move the trip point by several millivolts.
+* The default tolerances move the trip point by several millivolts, because
+* the preamp output difference is a small part of its swing.
 .option reltol=1e-4 trtol=1
 
 * ----------------------------------------------------------------------------
@@ -60,41 +64,79 @@ cloadn outn 0 {cload}
 * Trial sequence
 * ----------------------------------------------------------------------------
 * Each trial is one decision at the conditioning input, then one at the
-* trial input. vdiff holds half the differential input.
-
-let tchange = tlow + thigh
-let tramp   = tchange + 1n
-let tstop   = 2*tlow + 2*thigh - 1n
-let edge    = 2*tlow + thigh
+* trial input, read 1 ns before the clock falls. vdiff holds half the
+* differential input. A read takes outp and outn only when they are
+* complementary and each lies within a tenth of the supply of its rail.
+* Any other read makes the run void. ngspice drops a vector made after a
+* tran at the next destroy, so every vector is made here first.
 
 let bound      = 0.15
 let resolution = 50u
+let rail       = 0.1*supply
+let half       = supply/2
+let opening    = tlow - 1n
+let phase      = thigh
 let trips      = vector(2)
 let bracketed  = 1
+let valid      = 1
+let stopped    = 0
+let late       = 0
+let wrong      = 0
 let side       = 0
+let held       = 0
+let trip       = 0
 let x          = 0
 let lo         = 0
 let hi         = 0
 let trial      = 0
-let trip       = 0
 let trip_mv    = 0
-let opened     = edge - 1n + 50p
-let closing    = edge + thigh + tlow/2
-let ending     = closing - window_margin
-let falling    = edge + thigh
-let changed    = falling + 1n
-let settled    = closing + 10n
+let printing   = 1
+let period     = 0
+let width      = 0
+let shut       = 0
+let tchange    = 0
+let tramp      = 0
+let edge       = 0
+let tread      = 0
+let first      = 0
+let second     = 0
 let third      = 0
+let falling    = 0
+let changed    = 0
+let index      = 0
+let p          = 0
+let n          = 0
+let high       = 0
+let low        = 0
+let kicks      = vector(4)
+let entry      = 0
+let opened     = 0
+let closing    = 0
+let ending     = 0
+let settled    = 0
 
 * ----------------------------------------------------------------------------
 * Trip point, from bisections after a low and after a high decision
 * ----------------------------------------------------------------------------
+* Close to the trip point the latch can still be deciding at the read. A
+* trial whose outputs are off their rails is therefore decided again with
+* the application's high phase, and only an output off its rail there makes
+* the run void.
+*
+* A decision that comes only after the short high phase is read as the held
+* conditioning decision, which pulls each bisection away from the trip point
+* by the same amount in opposite directions. One resolution step past the
+* end of each bracket that reads like the conditioning decision, the input
+* is therefore decided once more with the application's high phase, as long
+* as its reset. A different decision there means that late decisions moved
+* the bracket by more than the resolution, and the run is void. Within the
+* last microvolts every latch is slow, and that stays inside the step.
 
 foreach before -0.1 0.1
   let lo = -bound
   let hi = bound
   let trial = 0
-  while (bracketed eq 1) and ((trial lt 2) or (hi - lo gt resolution))
+  while (bracketed eq 1) and (valid eq 1) and (stopped eq 0) and (late eq 0) and ((trial lt 2) or (hi - lo gt resolution))
     if trial eq 0
       let x = lo
     else
@@ -104,20 +146,77 @@ foreach before -0.1 0.1
         let x = (lo + hi)/2
       end
     end
+    let period  = tlow + phase
+    let width   = phase - 50p
+    let shut    = phase + tlow/2 + 1n - 50p
+    let tchange = tlow + phase
+    let tramp   = tchange + 1n
+    let edge    = tchange + tlow
+    let tread   = edge + phase - 1n
+    alter @vclk[pulse] = [ 0 $&supply $&tlow 50p 50p $&width $&period ]
+    alter @vhold[pulse] = [ 1 0 $&opening 50p 50p $&shut $&period ]
     let first  = $before/2
     let second = x/2
     alter @vdiff[pwl] = [ 0 $&first $&tchange $&first $&tramp $&second ]
     destroy all
-    tran 10p $&tstop 0 $&tmax
-    let last = length(time) - 1
-    let high = v(outp)[last] gt v(outn)[last]
+    tran 10p $&tread 0 $&tmax
+    let index = floor(mean(time le tread)*length(time) + 0.5) - 1
+    let p     = v(outp)[index]
+    let n     = v(outn)[index]
+    let high  = (p ge supply - rail)*(n le rail)
+    let low   = (p le rail)*(n ge supply - rail)
+    if time[length(time) - 1] lt tread - 1p
+      let stopped = 1
+      let high    = 0
+      let low     = 0
+      echo "the transient stopped before the read at $&tread s"
+    end
+    if (stopped eq 0) and ((high + low) eq 0)
+      let valid = 0
+      echo "outputs off their rails at $&tread s, outp $&p V and outn $&n V"
+    end
+    if (valid eq 0) and (stopped eq 0)
+      echo "decided again with a high phase of $&tlow s"
+      let valid = 1
+      let phase = tlow
+      let period  = tlow + phase
+      let width   = phase - 50p
+      let shut    = phase + tlow/2 + 1n - 50p
+      let tchange = tlow + phase
+      let tramp   = tchange + 1n
+      let edge    = tchange + tlow
+      let tread   = edge + phase - 1n
+      alter @vclk[pulse] = [ 0 $&supply $&tlow 50p 50p $&width $&period ]
+      alter @vhold[pulse] = [ 1 0 $&opening 50p 50p $&shut $&period ]
+      let first  = $before/2
+      let second = x/2
+      alter @vdiff[pwl] = [ 0 $&first $&tchange $&first $&tramp $&second ]
+      destroy all
+      tran 10p $&tread 0 $&tmax
+      let index = floor(mean(time le tread)*length(time) + 0.5) - 1
+      let p     = v(outp)[index]
+      let n     = v(outn)[index]
+      let high  = (p ge supply - rail)*(n le rail)
+      let low   = (p le rail)*(n ge supply - rail)
+      if time[length(time) - 1] lt tread - 1p
+        let stopped = 1
+        let high    = 0
+        let low     = 0
+        echo "the transient stopped before the read at $&tread s"
+      end
+      if (stopped eq 0) and ((high + low) eq 0)
+        let valid = 0
+        echo "outputs off their rails at $&tread s, outp $&p V and outn $&n V"
+      end
+      let phase = thigh
+    end
     if trial eq 0
       if high eq 1
         let bracketed = 0
       end
     else
       if trial eq 1
-        if high eq 0
+        if low eq 1
           let bracketed = 0
         end
       else
@@ -131,43 +230,158 @@ foreach before -0.1 0.1
     let trial = trial + 1
   end
   let trips[side] = (lo + hi)/2
+
+  if (bracketed eq 1) and (valid eq 1) and (stopped eq 0) and (late eq 0)
+    let x = lo - resolution
+    let held = 0
+    if $before gt 0
+      let x = hi + resolution
+      let held = 1
+    end
+    let phase = tlow
+    let period  = tlow + phase
+    let width   = phase - 50p
+    let shut    = phase + tlow/2 + 1n - 50p
+    let tchange = tlow + phase
+    let tramp   = tchange + 1n
+    let edge    = tchange + tlow
+    let tread   = edge + phase - 1n
+    alter @vclk[pulse] = [ 0 $&supply $&tlow 50p 50p $&width $&period ]
+    alter @vhold[pulse] = [ 1 0 $&opening 50p 50p $&shut $&period ]
+    let first  = $before/2
+    let second = x/2
+    alter @vdiff[pwl] = [ 0 $&first $&tchange $&first $&tramp $&second ]
+    destroy all
+    tran 10p $&tread 0 $&tmax
+    let index = floor(mean(time le tread)*length(time) + 0.5) - 1
+    let p     = v(outp)[index]
+    let n     = v(outn)[index]
+    let high  = (p ge supply - rail)*(n le rail)
+    let low   = (p le rail)*(n ge supply - rail)
+    if time[length(time) - 1] lt tread - 1p
+      let stopped = 1
+      let high    = 0
+      let low     = 0
+      echo "the transient stopped before the read at $&tread s"
+    end
+    if (stopped eq 0) and ((high + low) eq 0)
+      let valid = 0
+      echo "outputs off their rails at $&tread s, outp $&p V and outn $&n V"
+    end
+    if (valid eq 1) and (stopped eq 0) and (high ne held)
+      let late = 1
+      echo "at $&x V the decision changes with a high phase of $&tlow s"
+    end
+    let phase = thigh
+  end
   let side = side + 1
 end
+let trip    = (trips[0] + trips[1])/2
+let trip_mv = 1000*trip
 
-* ----------------------------------------------------------------------------
-* Kickback at small and large inputs about the trip point
-* ----------------------------------------------------------------------------
-* Each input is decided after one of the opposite sign, and the window runs
-* from the switch opening before the edge to just before it closes again.
+if (bracketed eq 1) and (valid eq 1) and (stopped eq 0) and (late eq 0)
 
-if bracketed eq 1
-  let trip    = (trips[0] + trips[1])/2
-  let trip_mv = 1000*trip
-  echo "trip_mv = $&trip_mv"
+  * --------------------------------------------------------------------------
+  * Kickback at small and large inputs about the trip point
+  * --------------------------------------------------------------------------
+  * Each input is decided after one of the opposite sign, and the window runs
+  * from the switch opening before the edge to just before it closes again.
 
+  let edge    = 2*tlow + thigh
+  let opened  = edge - 1n + 50p
+  let closing = edge + thigh + tlow/2
+  let ending  = closing - window_margin
+  let settled = closing + 10n
   foreach input 1m -1m 200m -200m
+    let period  = tlow + phase
+    let width   = phase - 50p
+    let shut    = phase + tlow/2 + 1n - 50p
+    let tchange = tlow + phase
+    let tramp   = tchange + 1n
+    let edge    = tchange + tlow
+    let tread   = edge + phase - 1n
+    alter @vclk[pulse] = [ 0 $&supply $&tlow 50p 50p $&width $&period ]
+    alter @vhold[pulse] = [ 1 0 $&opening 50p 50p $&shut $&period ]
     let first  = (trip - ($input))/2
     let second = (trip + ($input))/2
-    let third  = (trip + ($input) + reload_step)/2
+    let third   = (trip + ($input) + reload_step)/2
+    let falling = edge + phase
+    let changed = falling + 1n
     alter @vdiff[pwl] = [ 0 $&first $&tchange $&first $&tramp $&second $&falling $&second $&changed $&third ]
     destroy all
     tran 10p $&settled 0 $&tmax
+    let index = floor(mean(time le tread)*length(time) + 0.5) - 1
+    let p     = v(outp)[index]
+    let n     = v(outn)[index]
+    let high  = (p ge supply - rail)*(n le rail)
+    let low   = (p le rail)*(n ge supply - rail)
+    if time[length(time) - 1] lt tread - 1p
+      let stopped = 1
+      let high    = 0
+      let low     = 0
+      echo "the transient stopped before the read at $&tread s"
+    end
+    if (stopped eq 0) and ((high + low) eq 0)
+      let valid = 0
+      echo "outputs off their rails at $&tread s, outp $&p V and outn $&n V"
+    end
+    if (valid eq 1) and (stopped eq 0) and (high ne ($input gt 0))
+      let wrong = 1
+      echo "the decision at $&tread s is not the one that the input asks for"
+    end
 
     let points = length(time)
     let index  = floor(mean(time le opened)*points + 0.5) - 1
-    let inside = (time ge opened) * (time le ending)
+    let inside = (time ge opened)*(time le ending)
     let kick_p = vecmax(abs(v(hp) - v(hp)[index])*inside)
     let kick_n = vecmax(abs(v(hn) - v(hn)[index])*inside)
-    let kickback_mv = 1000*kick_p
+    let kicks[entry] = 1000*kick_p
     if kick_n gt kick_p
-      let kickback_mv = 1000*kick_n
+      let kicks[entry] = 1000*kick_n
     end
-    echo "kickback_mv = $&kickback_mv"
+    let entry = entry + 1
   end
-else
-  * without a bracket this measure finds nothing, and the run is void
+end
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+* A void run prints no figure. Its failed measure names the reason.
+
+let printing = 1
+if stopped eq 1
+  echo "a transient stopped before its read"
+  meas tran stopped_transient find v(outp) at=-1
+  let printing = 0
+end
+if (printing eq 1) and (bracketed eq 0)
   echo "no trip point within +/-150 mV"
-  meas tran trip_mv when v(outp) = -1
+  meas tran no_trip_point find v(outp) at=-1
+  let printing = 0
+end
+if (printing eq 1) and (valid eq 0)
+  echo "an output was read off its rail"
+  meas tran outputs_off_rails find v(outp) at=-1
+  let printing = 0
+end
+if (printing eq 1) and (late eq 1)
+  echo "a decision came after the high phase"
+  meas tran late_decision find v(outp) at=-1
+  let printing = 0
+end
+if (printing eq 1) and (wrong eq 1)
+  echo "a decision differs from the sign of its input"
+  meas tran wrong_decision find v(outp) at=-1
+  let printing = 0
+end
+if printing eq 1
+  echo "trip_mv = $&trip_mv"
+  let entry = 0
+  while entry lt 4
+    let kickback_mv = kicks[entry]
+    echo "kickback_mv = $&kickback_mv"
+    let entry = entry + 1
+  end
 end
 
 .endc

@@ -53,26 +53,29 @@ print vtp
 save bop bon
 
 * bisection, each trial a single decision from the operating point
+* Both outputs are printed, and the bench refuses a trial off its rails.
 set lo = {{ low }}
 set hi = {{ high }}
 foreach level $lo $hi
   alter vdiff dc = $level
   tran 10p {{ stop }} 0 {{ trial_tmax }}
-  let decision = v(bop) - v(bon)
-  meas tran output find decision at={{ sample }}
+  meas tran outp_trial find v(bop) at={{ sample }}
+  meas tran outn_trial find v(bon) at={{ sample }}
   echo "trial_level = $level"
-  echo "trial_output = $&output"
+  echo "trial_outp = $&outp_trial"
+  echo "trial_outn = $&outn_trial"
 end
 repeat {{ halvings }}
   let middle = ($lo + $hi) / 2
   set level = "$&middle"
   alter vdiff dc = $level
   tran 10p {{ stop }} 0 {{ trial_tmax }}
-  let decision = v(bop) - v(bon)
-  meas tran output find decision at={{ sample }}
+  meas tran outp_trial find v(bop) at={{ sample }}
+  meas tran outn_trial find v(bon) at={{ sample }}
   echo "trial_level = $level"
-  echo "trial_output = $&output"
-  if output > 0
+  echo "trial_outp = $&outp_trial"
+  echo "trial_outn = $&outn_trial"
+  if outp_trial > outn_trial
     set hi = "$level"
   else
     set lo = "$level"

@@ -31,8 +31,8 @@ c{{ copy }}on {{ copy }}on 0 {cload}
 .control
 save upop upon dnop dnon
 tran {{ clock.period }} {{ stop }} 0 {{ tmax }}
-let up = v(upop) - v(upon)
-let dn = v(dnop) - v(dnon)
-meas tran after_up find up at={{ sample }}
-meas tran after_dn find dn at={{ sample }}
+{%- for copy in ("up", "dn") %}
+meas tran {{ copy }}_outp find v({{ copy }}op) at={{ sample }}
+meas tran {{ copy }}_outn find v({{ copy }}on) at={{ sample }}
+{%- endfor %}
 .endc

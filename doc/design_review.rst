@@ -10,7 +10,7 @@ Design review of the quantizer
 1. Review of the plan
 =====================
 
-The quantizer plan was read by three reviewers before any design work, each hunting one kind of failure (ordinary operation, limits and mode changes, budgets), with hand calculations from the kits' model cards and no simulation. A second reading of the plan and the specification raised the output-load case (row 12). Rows 13 to 15 are changes that the SKY130 first sizing made to the plan. They were read by one further reviewer, who was given the requirements, the plan and those three changes, and whose findings are rows 16 to 23.
+The quantizer plan was read by three reviewers before any design work, each hunting one kind of failure (ordinary operation, limits and mode changes, budgets), with hand calculations from the kits' model cards and no simulation. A second reading of the plan and the specification raised the output-load case (row 12). Rows 13 to 15 are changes that the SKY130 first sizing made to the plan. They were read by one further reviewer, who was given the requirements, the plan and those three changes, and whose findings are rows 16 to 23. Rows 24 to 27 are weaknesses of the decision benches that a probe of the SKY130 quantizer showed, or that came up while the benches were rebuilt from one template.
 
 Each case is listed in the table below with its severity, the fix or the reason for none, and the test or run that covers it.
 
@@ -138,3 +138,23 @@ Each case is listed in the table below with its severity, the fix or the reason 
      - high
      - No fix. Three recorded attempts on sizes and floorplan did not reach the limit (SKY130 datasheet, section 7), and the row is pending with its extracted figure.
      - The energy row at every corner, pending.
+   * - 24
+     - A cell whose outn sits at mid-rail or is stuck at vss passed the offset, delay and kickback rows, because every bench read a decision from the sign of outp - outn and timed outp alone.
+     - high
+     - A decision is read only when outp and outn are complementary and each lies within 10 % of the supply of its rail, or the run is void. The delay bench times the settled edge of both outputs at both signs, and each figure is judged.
+     - ``test_outputs_must_lie_near_their_rails`` (outputs at 9 % and 11 % of either rail), ``test_outputs_high_together_are_refused``, ``test_kit_cell_with_a_broken_outn_is_refused`` and ``test_delay_times_the_slower_output`` in ``tests/test_benches.py``.
+   * - 25
+     - A decision that reaches the outputs only after the bench's 10 ns high phase is read as the held conditioning decision. It pulls the two bisections of the offset bench apart by the same amount in opposite directions, so it showed only in the stretch hysteresis row.
+     - medium
+     - The end of each bisection bracket that reads like the conditioning decision is decided once more with the application's 2 us high phase, and a different decision makes the run void in every decision bench.
+     - ``test_late_decisions_are_refused`` and ``test_slow_but_timely_decisions_are_taken``, on the behavioural comparator with a latch time constant of 2 ns and 0.5 ns.
+   * - 26
+     - The energy row counted only the supply current, so a clock load moved into the clk pin would leave the figure.
+     - medium
+     - energy_fj adds the charge that the clock source sends into clk from the middle of each reset to the middle of the high phase after it, times VDD, as a driver from vdd would draw it. The clock share is printed as clock_fj.
+     - ``test_clock_share_against_the_gate_capacitance`` (within 30 % of the oxide and overlap capacitance of the clock inverter times VDD squared) and the energy row at every corner.
+   * - 27
+     - A transient that ngspice stops early (for example with 'timestep too small') leaves a plot whose last point the benches read as a decision.
+     - low
+     - A read fails unless the transient reached the read time. The sign-off voids such a run on its ngspice error as well.
+     - ``test_a_transient_that_stops_early_is_not_read``.

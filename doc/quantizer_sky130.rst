@@ -143,19 +143,21 @@ Delay. The delay is the sum of the clock buffer, the integration to the latch tu
 
    t_d = t_clock + C_out abs(Vtp) / I_int + tau ln(V_swing / (G dV_in)) + t_gates
 
-With C_out = 7 fF of devices on dip and din and an average integration current of 40 uA, the integration takes about 150 ps. An earlier probe of the schematic at tt, whose runs were not kept, split its delay into 0.16 ns of clock buffer, 0.39 ns of integration, 0.65 ns of latch and 0.38 ns of gates. The delay bench on the schematic with junction areas gives 1.50 ns at tt and 1.97 ns at ss_cold (``signoff sim signoff/quantizer_sky130.toml delay --schematic --corner tt,ss_cold``, on the sizing of this datasheet), so the schematic meets the 2 ns limit and misses the 1.6 ns target at ss_cold.
+With C_out = 7 fF of devices on dip and din and an average integration current of 40 uA, the integration takes about 150 ps. An earlier probe of the schematic at tt, whose runs were not kept, split its delay into 0.16 ns of clock buffer, 0.39 ns of integration, 0.65 ns of latch and 0.38 ns of gates. The delay bench on the schematic with junction areas gives at most 1.51 ns at tt and 1.97 ns at ss_cold over its four output edges (``signoff sim signoff/quantizer_sky130.toml delay --schematic --corner tt,ss_cold``, on the sizing of this datasheet), so the schematic meets the 2 ns limit and misses the 1.6 ns target at ss_cold.
 
 Energy. Every net that is charged from vdd once per decision counts C VDD dV:
 
    E = VDD ( sum C_i dV_i + C_tail dV_ct ) + VDD I_leak T
 
-The stage budget came to 140 fJ at tt before junction areas were added to the netlist (clock buffer 32 fJ, preamp 43 fJ, latch 28 fJ, buffers and set-reset latch 19 fJ, output inverters and their 5 fF loads 19 fJ, from probe runs that were not kept). Leakage is below 1 fJ at 4 us from the figure above. With the junction areas of the drawn devices the energy bench gives 177 fJ at tt and 188 fJ at ff_hot on the schematic (``signoff sim signoff/quantizer_sky130.toml energy --schematic --corner tt,ff_hot``), so this sizing misses the 150 fJ limit before any wiring is added.
+The stage budget came to 140 fJ at tt before junction areas were added to the netlist (clock buffer 32 fJ, preamp 43 fJ, latch 28 fJ, buffers and set-reset latch 19 fJ, output inverters and their 5 fF loads 19 fJ, from probe runs that were not kept). Leakage is below 1 fJ at 4 us from the figure above. With the junction areas of the drawn devices the energy bench gives 184 fJ at tt and 195 fJ at ff_hot on the schematic (``signoff sim signoff/quantizer_sky130.toml energy --schematic --corner tt,ff_hot``), so this sizing misses the 150 fJ limit before any wiring is added. Of these, the clk pin draws 6.2 fJ at tt and 6.5 fJ at ff_hot.
+
+The clk pin drives only the first clock inverter (xck1n 0.42/0.15 um, xck1p 0.84/0.25 um), so its share is about the inverter's gate capacitance times VDD squared. With the oxide thickness and gate overlap of the two devices' tt models (4.148 nm and 0.245 fF/um a side for the nfet, 4.23 nm and 0.052 fF/um for the pfet), the oxide area gives 2.24 fF and the overlaps 0.29 fF, so 2.53 fF and 8.2 fJ. The bench's 6.2 fJ is 0.75 of that. The hand value counts the whole oxide capacitance over the full swing, while each channel forms or vanishes only beyond a threshold voltage. ``test_clock_share_against_the_gate_capacitance`` holds the two within 30 %.
 
 Noise. The input-referred noise sigma of the integrating preamp is
 
    sigma_n = sqrt( 4 k T gamma / ((gm/ID) C_out abs(Vtp)) )
 
-which is 0.52 mV for gamma = 1, gm/ID = 10 and C_out = 7 fF. The noise bench evaluates the same expression on the schematic at tt with the figures of its own runs, gamma = 1.9 from the .noise density, gm/ID = 12.9 and C_out = 4.6 fF, and gets 0.78 mV, against 0.48 mV from its decisions (section 7).
+which is 0.52 mV for gamma = 1, gm/ID = 10 and C_out = 7 fF. The noise bench evaluates the same expression on the schematic at tt with the figures of its own runs, gamma = 1.9 from the .noise density, gm/ID = 12.9 and C_out = 4.6 fF, and gets 0.78 mV, against 0.47 mV from its decisions (``.venv/bin/python benches/noise.py --corner tt --netlist cells/comparator_sky130.spice --hand``, section 7).
 
 Kickback. A held input moves by the charge that its gate sends back, (C_gs dV_s + C_gd dV_d) / C_hold. With C_gs of about 19 fF, a tail rise of 0.2 V, 1.7 fF of gate overlap and a drain swing of 1.6 V, this is about 3 mV on 2 pF.
 
@@ -164,7 +166,9 @@ Area. The devices take well under 100 um^2, so the area is set by the wiring of 
 4. Benches
 ==========
 
-Every bench holds each input on the 2 pF hold capacitor of the application through a switch that opens 1 ns before the rising clock edge, loads each output with 5 fF, and takes both values from the generated parameter file ``benches/accelerometer_quantizer.spice``. The 5 fF load is a figure of this project (a flip-flop input and its wire), because the specification gives none. Every bench first finds the trip point by bisection over +/-150 mV and applies its inputs about it, so a systematic offset of the extracted cell never leaves a bench with one sign only. A bench that finds no bracket prints no figure, and the run is void.
+Every bench holds each input on the 2 pF hold capacitor of the application through a switch that opens 1 ns before the rising clock edge, loads each output with 5 fF, and takes both values from the generated parameter file ``benches/accelerometer_quantizer.spice``. The 5 fF load is a figure of this project (a flip-flop input and its wire), because the specification gives none. Every bench first finds the trip point by bisection over +/-150 mV and applies its inputs about it, so a systematic offset of the extracted cell never leaves a bench with one sign only.
+
+The offset, delay, energy and kickback decks are rendered by ``kowla benches`` (``make views`` into ``build/benches``, ``make cells`` into ``benches/``) from one template each in ``templates/benches/``. The templates share one base, which holds the circuit, the trip search and the reading of a decision, and the sign-off compares each committed deck with its rendering.
 
 The benches are listed in the table below.
 
@@ -180,18 +184,75 @@ The benches are listed in the table below.
      - two monotonic bisections to 50 uV, one after a low and one after a high decision, each decision after a 2 us reset as in the application
    * - delay
      - delay_ns
-     - clk rising to outp at half supply, at trip + 1 mV (outp rising) and trip - 1 mV (outp falling), both printed and each judged
+     - clk rising to the last crossing of half supply before the read, for outp and for outn, at trip + 1 mV after a low decision and at trip - 1 mV after a high one, so four figures, each judged by the delay row
    * - energy
-     - energy_fj
-     - charge drawn from vdd over four 4 us periods that alternate between trip - 1 mV and trip + 1 mV, divided by four, with exactly one output toggle required in each period
+     - energy_fj, clock_fj
+     - charge drawn from vdd over four 4 us periods that alternate between trip - 1 mV and trip + 1 mV, plus the charge that the clock source sends into clk from the middle of each reset to the middle of the high phase after it, times VDD and divided by four, with exactly one output toggle required in each period; clock_fj is the clock share alone
    * - kickback
      - kickback_mv
      - largest excursion of a held input from the switch opening to 1 ns before it closes, at +/-1 mV and +/-200 mV about the trip point
    * - noise
      - noise_mv
-     - probit fit of the decisions at five input levels about the trip point, 400 decisions each, with noise sources at the gates (section 4.1)
+     - probit fit of the decisions at five input levels about the trip point, 400 decisions each, with noise sources at the gates (section 4.2)
 
-4.1 Noise bench
+The clock source is counted as a CMOS driver from vdd would draw its charge, by what it sends into clk while clk rises and stays high. The charge that clk returns on the falling edge would go to ground. Each period's sum runs over whole time steps from one flat part of clk to the next, because the trapezoidal method makes capacitor currents ring from step to step in the idle phases, and only sums over whole steps cancel that ringing.
+
+4.1 Reading a decision
+----------------------
+
+A decision is read 1 ns before the clock falls. It is taken only when outp and outn are complementary and each lies within 10 % of the supply of its rail (0.18 V at 1.8 V). Any other read makes the run void, so a cell whose outn sits at mid-rail or is stuck at vss gives no figure, although its outp decides correctly. The one exception is a trial of the trip search, where the latch can still be deciding at the read because the input lies so close to the trip point. Such a trial is decided again with the application's 2 us high phase, and an output off its rail there makes the run void. A void run prints no figure, and a failed measure names the reason. The reasons are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Failed measure
+     - Reason
+   * - no_trip_point
+     - the decisions at -150 mV and +150 mV do not bracket the trip point
+   * - outputs_off_rails
+     - a read found an output outside 10 % of the supply of its rail, or both outputs on one side
+   * - stopped_transient
+     - a transient ended before its read time, for example on 'timestep too small'
+   * - late_decision
+     - one resolution step past the end of a bisection bracket, the decision changed with the application's high phase
+   * - missed_toggle
+     - a period of the energy window held other than one output toggle
+   * - wrong_decision
+     - a decision of the delay, energy or kickback runs differs from the sign of its input about the trip point
+
+The benches run a short 10 ns high phase, and a decision that reaches the outputs only after it is read as the held conditioning decision. Near the trip point that pulls the bisection after a low decision up and the one after a high decision down by the same amount, which would show only in the stretch hysteresis row. Each bisection therefore ends with one more decision, one resolution step (50 uV) past the end of its bracket that read like the conditioning decision, with the application's 2 us high phase. A different decision there means that late decisions moved the bracket by more than the resolution, and the run is void. Every latch is slow within some microvolts of its trip point, and this step keeps such decisions, which move the figure by less than the resolution, from voiding a run. A decision that needs more than 2 us is not told apart from the held one, as it would be lost in the application as well.
+
+The cases of ``tests/test_benches.py`` are listed in the table below. The kit-cell cases wrap the SKY130 schematic, and the behavioural comparator of ``tests/cases`` sets its trip point, hysteresis, output levels and latch time constant by parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Case
+     - Result in every decision bench
+   * - outn held at mid-rail by two 1 GOhm resistors (kit cell)
+     - refused, outputs_off_rails
+   * - outn shorted to vss (kit cell)
+     - refused, outputs_off_rails
+   * - outp or outn at 9 % of the supply from its rail, on either rail
+     - taken, trip point within 0.05 mV
+   * - outp or outn at 11 % of the supply from its rail, on either rail
+     - refused, outputs_off_rails
+   * - outn high at both decisions
+     - refused, outputs_off_rails
+   * - latch time constant 2 ns or 1 ns, so decisions within 11 mV or 126 uV of the trip point come after the read
+     - refused, late_decision
+   * - latch time constant 0.85 ns, late decisions within 26 uV of the trip point
+     - taken, offset within 0.05 mV and hysteresis within 0.1 mV
+   * - latch time constant 0.5 ns, delay bench
+     - taken, delay within 2 % of 0.5 ns ln(1 V / 1 mV)
+   * - every transient halted at 1 us
+     - refused, stopped_transient
+   * - 50 fF more on outn (kit cell), delay bench
+     - outn's two delays exceed outp's by more than 0.1 ns, and outp's stay within 1 %
+
+4.2 Noise bench
 ---------------
 
 The noise bench (``benches/noise.py``) runs in four steps at each corner.
@@ -203,6 +264,8 @@ The density run takes .noise at that bias. The white part of the input-referred 
 Each gate gets its own source between the hold capacitor and the gate, with half that density. A source holds Gaussian samples every NT = T_int/10 with linear interpolation between them, as trnoise draws them, with rms sqrt(S/(2 NT)). The samples are drawn from a fixed seed, per input level and side, and are non-zero only inside a window that opens 3 NT before the tail starts to fall and closes once the latch has decided. The window run checks that close by reversing the input by 10 mV at the window end, and widens the window in steps of latch times up to the output delay until the reversal no longer changes the decision. The clock period is the delay plus five latch times plus a 1.5 ns reset, which is 3.7 ns at tt on the schematic and at most 40 ns.
 
 The count run then makes 400 decisions at each of five levels at -1.2, -0.6, 0, 0.6 and 1.2 times the expected sigma about the trip point. A Gaussian CDF is fitted to the counts by maximum likelihood, and the fit is refused unless at least two counts lie strictly between 5 % and 95 %, and repeated once with the levels at the fitted sigma if a level falls more than 2 sigma from the trip point.
+
+Every decision that the noise bench reads, in the bisection of the setup run, in the window run and in the counts, follows the rule of section 4.1, with both outputs within 10 % of the supply of their rails. A bisection trial or a window decision off its rails stops the bench. A count read off its rails is undecided, and more than 0.5 % undecided reads stop it. The mid-rail and stuck outn cells of section 4.1 are refused at the setup run (``test_broken_outn_is_refused_at_the_setup_run``). The bench reads a flat comparator, because it probes the inner nets by name, so those two tests place the wrapped kit cell's devices directly in the case.
 
 The source was chosen over ngspice's own trnoise because trnoise does not repeat between runs, so a fixed-seed figure could not be had. The static check in ``tests/test_noise.py`` drives an RC filter with a source sized in the same way and compares the transient rms with the integrated .noise output.
 
@@ -247,11 +310,11 @@ The extracted netlist of that run's sign-off adds 58.9 fF of wiring capacitance 
 6. Sign-off figures
 ===================
 
-The figures below come from ``signoff run signoff/quantizer_sky130.toml``, run whole by ``bash .ci/run`` on a fresh clone of commit 09c9857 with CI=true and an empty HOME (signoff 1.6c). It ended in SIGNOFF OPEN. DRC, LVS, extraction, the rebuilt views, the lock and the four faults passed, and the spec check met 8 of its 10 binding rows. Delay and energy are missed and stand in ``signoff/pending``.
+The figures below come from ``signoff run signoff/quantizer_sky130.toml`` on the benches of section 4, run whole by ``bash .ci/run`` on a fresh clone with CI=true and an empty HOME (signoff 1.6c). It ended in SIGNOFF OPEN. DRC, LVS, extraction, the rebuilt views, the lock and the four faults passed, and the spec check met 8 of its 10 binding rows. Delay and energy are missed and stand in ``signoff/pending``.
 
 The extraction was Magic's, run by the sign-off on the GDS of ``make layout``, with parasitics "c": coupling capacitances between nets and to the substrate, 179 capacitors and 58.9 fF in all, and no wire resistance. Every bench ran on that extracted netlist. An RC extraction has not been run.
 
-The figures of the binding rows at each corner are listed in the table below. Offset rows take 40 mismatch samples at tt and 20 at each other corner, and the offset bound is the larger of mean + 3 sigma and mean - 3 sigma in magnitude. Delay is the larger of the two output edges, and kickback the largest of the four inputs.
+The figures of the binding rows at each corner are listed in the table below. Offset rows take 40 mismatch samples at tt and 20 at each other corner, and the offset bound is the larger of mean + 3 sigma and mean - 3 sigma in magnitude. Delay is the largest of the four output edges, which is the rising edge of outp at tt, ff_cold and fs and that of outn at the other corners. Kickback is the largest of the four inputs. The clock share is the part of the energy that the clk pin draws (clock_fj), read from the runs' logs.
 
 .. list-table::
    :header-rows: 1
@@ -266,21 +329,21 @@ The figures of the binding rows at each corner are listed in the table below. Of
      - sf
      - fs
    * - offset sigma (6 mV)
-     - 4.57
-     - 3.25
+     - 4.56
+     - 3.26
      - 3.20
      - 3.33
      - 3.19
-     - 3.35
+     - 3.34
      - 3.22
    * - offset bound (18 mV)
-     - 14.17
-     - 10.39
+     - 14.16
+     - 10.40
      - 10.07
-     - 10.78
-     - 10.13
-     - 10.87
-     - 10.20
+     - 10.77
+     - 10.15
+     - 10.80
+     - 10.21
    * - delay (2 ns)
      - 3.14
      - 3.66
@@ -298,13 +361,21 @@ The figures of the binding rows at each corner are listed in the table below. Of
      - 0.365
      - 0.323
    * - energy (150 fJ)
+     - 314
+     - 324
+     - 301
+     - 329
      - 302
-     - 312
-     - 290
-     - 317
-     - 291
-     - 299
-     - 306
+     - 311
+     - 318
+   * - clock share of energy
+     - 11.7
+     - 11.8
+     - 11.4
+     - 12.0
+     - 11.6
+     - 11.6
+     - 11.8
    * - kickback (15 mV)
      - 5.25
      - 5.29
@@ -314,16 +385,18 @@ The figures of the binding rows at each corner are listed in the table below. Of
      - 5.52
      - 4.97
 
-The area is 246.3 um^2 against at most 1000 um^2. The stretch rows gave an offset without mismatch of at most 0.055 mV (ss_cold) and a hysteresis of at most 0.037 mV (ff_hot). The energy is 392 fJ at ff_hot and 1.98 V and 339 fJ at ff_hot and 125 C, both missed. The delay at 1.62 V counts as not measured, because at ss_cold and 1.62 V no decision reached the output within the delay bench's 10 ns high phase. At the other corners and 1.62 V it lay between 3.30 ns (ff_hot) and 6.42 ns (fs), read from the runs' logs. The loop and window rows have no bench yet.
+Against the previous CI run (commit 09c9857), whose benches read outp alone and left the clk pin out of the energy, the offset statistics agree within 0.07 mV, the noise figures are equal, the kickback figures agree within 0.01 mV, and the energy rose by the clock share. The two rising edges differ by less than 10 ps at every corner, and outn's at ss_cold, 5 ps slower than outp's, is now the figure of the row.
+
+The area is 246.3 um^2 against at most 1000 um^2. The stretch rows gave an offset without mismatch of at most 0.055 mV (ss_cold) and a hysteresis of at most 0.037 mV (ff_hot). The energy is 407 fJ at ff_hot and 1.98 V and 351 fJ at ff_hot and 125 C, both missed. The delay at 1.62 V counts as not measured, because at ss_cold and 1.62 V the run is void (late_decision). No decision reached the outputs within the delay bench's 10 ns high phase. At the other corners and 1.62 V it lay between 3.30 ns (ff_hot) and 6.45 ns (fs), read from the runs' logs. The loop and window rows have no bench yet.
 
 The four faults were each caught: the halved input width by the offset_bound row, the opened latch cross-coupling by LVS, and the removed guard ring and dummies by the own layout rule check.
 
 7. Open items
 =============
 
-The delay and energy rows are missed on the extracted layout, and the energy row already on the schematic. The schematic of this sizing gives 1.97 ns at ss_cold and 188 fJ at ff_hot, so the wiring of the generated layout accounts for most of the delay and for about 130 fJ of the energy. Its largest shares sit on the clock nets, the preamp tail and outputs, and the latch and set-reset nets (section 5). Both rows stay in ``signoff/pending`` with their figures.
+The delay and energy rows are missed on the extracted layout, and the energy row already on the schematic. The schematic of this sizing gives 1.97 ns at ss_cold and 195 fJ at ff_hot, so the wiring of the generated layout accounts for most of the delay and for about 134 fJ of the energy. Its largest shares sit on the clock nets, the preamp tail and outputs, and the latch and set-reset nets (section 5). Both rows stay in ``signoff/pending`` with their figures.
 
-Three attempts were made on a separate copy of this tree to bring both rows within their limits, and none was kept. Their figures are listed in the table below. Each comes from ``signoff sim signoff/quantizer_sky130.toml`` with the delay, energy and offset benches on the extracted layout of the changed tree (offset with 40 samples at tt), except the figures of the floorplan variants of attempt 1. Those were read from a stage-split ngspice harness on the netlist of ``signoff extract``, which matched the delay and energy benches within 0.3 % on this tree. None of these changed trees is committed.
+Three attempts were made on a separate copy of this tree to bring both rows within their limits, and none was kept. Their figures are listed in the table below. Each comes from ``signoff sim signoff/quantizer_sky130.toml`` with the delay, energy and offset benches on the extracted layout of the changed tree (offset with 40 samples at tt), except the figures of the floorplan variants of attempt 1. Those were read from a stage-split ngspice harness on the netlist of ``signoff extract``, which matched the delay and energy benches within 0.3 % on this tree. None of these changed trees is committed. The energy figures of the table were taken before the energy bench counted the charge drawn from the clk pin, which adds 12 fJ at ff_hot on the extracted layout of this design (section 6).
 
 .. list-table::
    :header-rows: 1
@@ -362,7 +435,7 @@ Three attempts were made on a separate copy of this tree to bring both rows with
 
 The routable floorplans all gave 56 to 64 fF of wiring. About 2.75 fF of the 4.7 fF on dip lies inside the input pair itself, between its drain and tail strips. With the extracted capacitances of one group of nets removed at a time, the ss_cold delay fell from 4.61 ns to 3.37 ns at best (the latch nets), and with every wiring capacitance scaled to 30 % the harness still gave 2.72 ns and 214 fJ. On the schematic, every device at its least size with the tail capacitor at L = 3 um gave 152 fJ at ff_hot and 3.04 ns at ss_cold, while this sizing gives 188 fJ and 1.97 ns. Within this topology, with the 6.72 um input pair of eight fingers and the 5 fF loads, the two rows could not be met together in these attempts, and both stay missed with the figures of section 6.
 
-The noise bench misses the hand value of the stage equations. On the schematic at tt it gives 0.48 mV against 0.78 mV from the stage equation of section 3.2, a ratio of 0.61, outside the factor of 1.3 that its test asks, so ``test_noise_lies_near_the_hand_value`` is kept as an expected failure. The hand value takes the pair's gm/ID at the latch turn-on for the whole integration. The bench stays within a factor of 1.4 of the estimate from its own .noise density, sqrt(S/(2 T_int)), which ``test_noise_lies_near_the_noise_estimate`` checks.
+The noise bench misses the hand value of the stage equations. On the schematic at tt it gives 0.47 mV against 0.78 mV from the stage equation of section 3.2 (the run named there), a ratio of 0.60, outside the factor of 1.3 that its test asks, so ``test_noise_lies_near_the_hand_value`` is kept as an expected failure. The hand value takes the pair's gm/ID at the latch turn-on for the whole integration. The bench stays within a factor of 1.4 of the estimate from its own .noise density, sqrt(S/(2 T_int)), which ``test_noise_lies_near_the_noise_estimate`` checks.
 
 Both outputs can be low together for a moment while the latch regenerates (design review, row 20). No bench checks this.
 

@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 from scipy import stats
 
-from kowla import noise
+from kowla import noise, spice
 from kowla.design import ROOT
 
 CASES = Path(__file__).parent / "cases"
@@ -230,25 +230,119 @@ def test_period_limit():
 
 
 # ----------------------------------------------------------------------------
+# Reading a decision
+# ----------------------------------------------------------------------------
+
+# outp and outn as fractions of the supply, and the decision they give
+RAIL_READS = [
+    (0.91, 0.00, 1), (0.89, 0.00, None), (1.00, 0.09, 1), (1.00, 0.11, None),
+    (0.09, 1.00, 0), (0.11, 1.00, None), (0.00, 0.91, 0), (0.00, 0.89, None),
+    (1.00, 0.00, 1), (0.00, 1.00, 0),
+    (1.00, 1.00, None), (0.00, 0.00, None), (0.50, 0.50, None), (0.91, 0.89, None), (0.89, 0.91, None),
+]
+
+
+def expected(read):
+    return noise.UNDECIDED if read is None else read
+
+
+@pytest.mark.parametrize("supply", [1.8, 1.2])
+@pytest.mark.parametrize("outp, outn, read", RAIL_READS)
+def test_decision_needs_each_output_near_its_own_rail(outp, outn, read, supply):
+    assert noise.decision(outp * supply, outn * supply, supply) == expected(read)
+
+
+def test_decision_reads_arrays_as_single_reads():
+    outp, outn, reads = zip(*RAIL_READS)
+    found = noise.decision(np.array(outp) * 1.8, np.array(outn) * 1.8, 1.8)
+    assert found.tolist() == [expected(read) for read in reads]
+
+
+@pytest.mark.parametrize("outp, outn, supply", [
+    ("high", 0.0, 1.8), (0.0, "", 1.8), (1.8, None, 1.8), (float("nan"), 0.0, 1.8), (0.0, float("nan"), 1.8),
+    ([1.8, float("inf")], [0.0, 0.0], 1.8), (1.8, 0.0, 0.0), (1.8, 0.0, float("nan")),
+])
+def test_decision_refuses_garbled_reads(outp, outn, supply):
+    with pytest.raises(noise.NoiseError):
+        noise.decision(outp, outn, supply)
+
+
+def window_reads(up=(1.8, 0.0), dn=(0.0, 1.8)):
+    return {"up_outp": [up[0]], "up_outn": [up[1]], "dn_outp": [dn[0]], "dn_outn": [dn[1]]}
+
+
+def test_window_keeps_or_follows_the_reversal():
+    assert noise.kept_decisions(window_reads(), 1.8)
+    assert noise.kept_decisions(window_reads(up=(0.91 * 1.8, 0.09 * 1.8), dn=(0.09 * 1.8, 0.91 * 1.8)), 1.8)
+    assert not noise.kept_decisions(window_reads(up=(0.0, 1.8)), 1.8)
+    assert not noise.kept_decisions(window_reads(dn=(1.8, 0.0)), 1.8)
+    assert not noise.kept_decisions(window_reads(up=(0.0, 1.8), dn=(1.8, 0.0)), 1.8)
+
+
+@pytest.mark.parametrize("up, dn", [
+    ((0.89 * 1.8, 0.0), (0.0, 1.8)), ((1.8, 0.11 * 1.8), (0.0, 1.8)),
+    ((1.8, 0.0), (0.11 * 1.8, 1.8)), ((1.8, 0.0), (0.0, 0.89 * 1.8)),
+    ((1.8, 0.9), (0.0, 1.8)), ((1.8, 0.0), (0.0, 0.0)),
+])
+def test_window_refuses_outputs_off_their_rails(up, dn):
+    with pytest.raises(noise.NoiseError, match="undecided"):
+        noise.kept_decisions(window_reads(up, dn), 1.8)
+
+
+def test_window_needs_all_four_reads():
+    found = window_reads()
+    del found["dn_outn"]
+    with pytest.raises(noise.NoiseError, match="no 'dn_outn"):
+        noise.kept_decisions(found, 1.8)
+
+
+# ----------------------------------------------------------------------------
 # Logs and output files
 # ----------------------------------------------------------------------------
 
-def test_bisection_from_trials():
+def bisection_trials(trip=1.234e-3):
     low, high = -noise.BRACKET, noise.BRACKET + noise.SKEW
-    levels, outputs = [low, high], [-1.8, 1.8]
+    levels, ones = [low, high], [False, True]
     for _ in range(15):
         middle = (low + high) / 2
-        output = 1.8 if middle > 1.234e-3 else -1.8
+        one = middle > trip
         levels.append(middle)
-        outputs.append(output)
-        low, high = (low, middle) if output > 0 else (middle, high)
-    assert noise.bisect(levels, outputs, 1.8) == pytest.approx(1.234e-3, abs=1e-5)
+        ones.append(one)
+        low, high = (low, middle) if one else (middle, high)
+    outp = [1.8 if one else 0.0 for one in ones]
+    outn = [0.0 if one else 1.8 for one in ones]
+    return levels, ones, outp, outn
+
+
+def test_bisection_from_trials():
+    levels, _, outp, outn = bisection_trials()
+    assert noise.bisect(levels, outp, outn, 1.8) == pytest.approx(1.234e-3, abs=1e-5)
     with pytest.raises(noise.NoiseError, match="bracket"):
-        noise.bisect(levels, [1.8] + outputs[1:], 1.8)
-    with pytest.raises(noise.NoiseError, match="undecided"):
-        noise.bisect(levels, outputs[:5] + [0.5] + outputs[6:], 1.8)
+        noise.bisect(levels, [1.8] + outp[1:], [0.0] + outn[1:], 1.8)
+    with pytest.raises(noise.NoiseError, match="bracket"):
+        noise.bisect(levels, outp[:1] + [0.0] + outp[2:], outn[:1] + [1.8] + outn[2:], 1.8)
     with pytest.raises(noise.NoiseError, match="wide"):
-        noise.bisect(levels[:10], outputs[:10], 1.8)
+        noise.bisect(levels[:10], outp[:10], outn[:10], 1.8)
+    with pytest.raises(noise.NoiseError, match="against"):
+        noise.bisect(levels, outp, outn[:-1], 1.8)
+    with pytest.raises(noise.NoiseError, match="against"):
+        noise.bisect(levels, outp[:-1], outn, 1.8)
+
+
+@pytest.mark.parametrize("one", [True, False])
+@pytest.mark.parametrize("outp, outn, read", RAIL_READS)
+def test_bisection_takes_each_trial_by_the_rail_rule(one, outp, outn, read):
+    levels, ones, trial_outp, trial_outn = bisection_trials()
+    trial = ones.index(one, 2)
+    trial_outp[trial], trial_outn[trial] = outp * 1.8, outn * 1.8
+    if read is None:
+        with pytest.raises(noise.NoiseError, match=f"trial {trial + 1} left the outputs undecided"):
+            noise.bisect(levels, trial_outp, trial_outn, 1.8)
+    elif read == one:
+        assert noise.bisect(levels, trial_outp, trial_outn, 1.8) == pytest.approx(1.234e-3, abs=1e-5)
+    else:
+        with pytest.raises(noise.NoiseError, match="outside the remaining bracket"):
+            noise.bisect(levels, trial_outp, trial_outn, 1.8)
 
 
 def test_missing_and_garbled_logs_fail(tmp_path):
@@ -256,6 +350,9 @@ def test_missing_and_garbled_logs_fail(tmp_path):
         noise.figure({}, "supply")
     with pytest.raises(noise.NoiseError, match="3 'trial_level' lines"):
         noise.figure({"trial_level": [1.0, 2.0, 3.0]}, "trial_level", 17)
+    for garbled in ("trial_outp = 1.8V", "trial_outn = nan", "trial_outn = "):
+        with pytest.raises(spice.SpiceError, match="not a number"):
+            spice.values(f"trial_level = -0.15\n{garbled}\ntrial_level = 0.15\n")
     with pytest.raises(noise.NoiseError, match="temperature"):
         noise.temperature("no analysis ran")
     with pytest.raises(noise.NoiseError, match="not written"):
@@ -270,15 +367,13 @@ def test_missing_and_garbled_logs_fail(tmp_path):
         noise.read_columns(short, ["a"])
 
 
-def write_decisions(path, period, rows, copies, flip=None):
+def write_decisions(path, period, rows, copies, reads=None):
     lines = []
     for k in range(rows):
         values = []
         for copy in range(copies):
             high = (k + copy) % 3 == 0
-            outp, outn = (1.8, 0.0) if high else (0.0, 1.8)
-            if flip is not None and (k, copy) == flip:
-                outp, outn = 0.9, 0.9
+            outp, outn = (reads or {}).get((k, copy), (1.8, 0.0) if high else (0.0, 1.8))
             values += [k * period, outp, k * period, outn]
         lines.append(" ".join(f"{value:.10e}" for value in values))
     Path(path).write_text("\n".join(lines) + "\n")
@@ -286,10 +381,22 @@ def write_decisions(path, period, rows, copies, flip=None):
 
 def test_decisions_are_counted(tmp_path):
     path = tmp_path / "decisions.txt"
-    write_decisions(path, 3e-9, 13, 2, flip=(5, 1))
+    write_decisions(path, 3e-9, 13, 2, reads={(5, 1): (0.9, 0.9)})
     ones, undecided = noise.read_decisions(path, 2, 12, 3e-9, 1.8, warmup=2)
     assert ones == [sum((k % 3 == 0) for k in range(3, 13)), sum(((k + 1) % 3 == 0) for k in range(3, 13) if k != 5)]
     assert undecided == 1
+
+
+def test_decisions_take_the_rail_rule(tmp_path):
+    # copy 0 is high at rows 3, 6, 9 and 12 and low elsewhere
+    near = {(3, 0): (0.91 * 1.8, 0.09 * 1.8), (4, 0): (0.09 * 1.8, 0.91 * 1.8),
+            (6, 0): (0.89 * 1.8, 0.0), (7, 0): (0.0, 0.89 * 1.8), (9, 0): (1.8, 0.11 * 1.8),
+            (10, 0): (0.11 * 1.8, 1.8), (11, 0): (0.0, 0.0), (12, 0): (1.8, 1.8),
+            (1, 0): (0.0, 0.0), (2, 0): (1.8, 1.8)}
+    path = tmp_path / "decisions.txt"
+    write_decisions(path, 3e-9, 13, 2, reads=near)
+    ones, undecided = noise.read_decisions(path, 2, 12, 3e-9, 1.8, warmup=2)
+    assert ones[0] == 1 and undecided == 6
 
 
 def test_decisions_refuse_short_or_shifted_files(tmp_path):
@@ -301,6 +408,13 @@ def test_decisions_refuse_short_or_shifted_files(tmp_path):
         noise.read_decisions(path, 2, 8, 3.1e-9, 1.8)
     with pytest.raises(noise.NoiseError, match="not written"):
         noise.read_decisions(tmp_path / "none.txt", 2, 8, 3e-9, 1.8)
+    with pytest.raises(noise.NoiseError, match="columns"):
+        noise.read_decisions(path, 3, 8, 3e-9, 1.8)
+    text = path.read_text().split("\n")
+    text[4] = text[4].replace("1.8000000000e+00", "nan", 1)
+    path.write_text("\n".join(text))
+    with pytest.raises(noise.NoiseError, match="not finite"):
+        noise.read_decisions(path, 2, 8, 3e-9, 1.8)
 
 
 def test_cell_devices_are_found_by_connection(tmp_path):
@@ -391,11 +505,11 @@ def test_noise_lies_near_the_noise_estimate(runs):
     assert 1 / 1.4 <= ratio <= 1.4
 
 
-# Listed miss: at tt the bench gives 0.476 mV against a hand value of
-# 0.781 mV, a ratio of 0.61. The hand value takes the pair's gm/ID at the
+# Listed miss: at tt the bench gives 0.468 mV against a hand value of
+# 0.781 mV, a ratio of 0.60. The hand value takes the pair's gm/ID at the
 # latch turn-on for the whole integration, while the pair starts the phase at
 # a gm/ID near 7; the case stays in as a miss until the two agree.
-@pytest.mark.xfail(strict=True, reason="listed miss: bench over hand value is 0.61 at tt, outside 1/1.3 to 1.3")
+@pytest.mark.xfail(strict=True, reason="listed miss: bench over hand value is 0.60 at tt, outside 1/1.3 to 1.3")
 def test_noise_lies_near_the_hand_value(runs):
     ratio = runs["base"]["sigma"] / runs["base"]["hand"]
     assert 1 / 1.3 <= ratio <= 1.3
@@ -404,3 +518,53 @@ def test_noise_lies_near_the_hand_value(runs):
 def test_series_source_moves_the_trip_point_and_not_the_noise(runs):
     assert runs["series"]["trip"] - runs["base"]["trip"] == pytest.approx(3e-3, abs=0.1e-3)
     assert runs["series"]["sigma"] == pytest.approx(runs["base"]["sigma"], rel=0.10)
+
+
+# ----------------------------------------------------------------------------
+# Broken outn on the schematic at tt (one setup run, under a minute each)
+# ----------------------------------------------------------------------------
+
+def inlined_case(core, case):
+    """The wrapper case with its comparator_core instance replaced by the core's own devices.
+
+    The bench probes inner nets of the comparator (tail, dip, xp and others)
+    by name, and finds its latch input device by connection, so a core one
+    level down would stop it before its first run. The core is inlined with
+    its ports renamed to the nets of the instance.
+    """
+    found = re.search(r"(?ms)^\.subckt\s+comparator_core\s+([^\n]*)\n(.*?)^\.ends", core.read_text())
+    assert found, "the core netlist holds no subcircuit comparator_core"
+    text = (CASES / case).read_text()
+    instance = re.search(r"(?m)^x\w*\s+(.*?)\s+comparator_core\s*$", text)
+    assert instance, f"{case} does not instantiate comparator_core"
+    ports, nets = found[1].split(), instance[1].split()
+    assert len(ports) == len(nets), f"{case} connects {len(nets)} nets to {len(ports)} ports"
+    renamed = dict(zip(ports, nets))
+    devices = [" ".join(renamed.get(word, word) for word in line.split())
+               for line in found[2].split("\n") if line.strip() and not line.startswith("*")]
+    path = core.parent / f"inlined_{case}"
+    path.write_text(text[:instance.start()] + "\n".join(devices) + text[instance.end():])
+    return path
+
+
+@pytest.mark.parametrize("case", ["comparator_outn_midrail.spice", "comparator_outn_stuck.spice"])
+def test_wrapped_core_is_refused_before_its_first_run(tmp_path, kit_core, case):
+    combined = tmp_path / f"combined_{case}"
+    combined.write_text(kit_core.read_text() + "\n" + (CASES / case).read_text())
+    bench = noise.Bench(combined, tmp_path / "runs", corner=spice.corners(noise.LIMITS)["tt"])
+    with pytest.raises(noise.NoiseError, match="no pfet with its gate on dip"):
+        bench.run()
+    assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("case, outn", [("comparator_outn_midrail.spice", 0.9), ("comparator_outn_stuck.spice", 0.0)])
+def test_broken_outn_is_refused_at_the_setup_run(tmp_path, kit_core, case, outn):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    corner = spice.corners(noise.LIMITS)["tt"]
+    bench = noise.Bench(inlined_case(kit_core, case), tmp_path / "runs", corner=corner)
+    with pytest.raises(noise.NoiseError, match=r"bisection trial 1 left the outputs undecided") as failure:
+        bench.run()
+    assert f"outn {outn:.4g} V" in str(failure.value)
+    assert sorted(path.name for path in (tmp_path / "runs").iterdir()) == ["setup"]
+

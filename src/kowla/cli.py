@@ -21,9 +21,9 @@ def netlist(args):
     _write(Path(args.out) / f"comparator_{args.kit}.spice", text)
 
 
-def benchparams(args):
-    spec = design.load_spec(args.spec)
-    _write(Path(args.out) / f"{spec['name']}.spice", design.render_bench_parameters(args.spec))
+def benches(args):
+    for name, text in design.render_benches(args.spec).items():
+        _write(Path(args.out) / name, text)
 
 
 def main(argv=None):
@@ -36,10 +36,10 @@ def main(argv=None):
     rendered.add_argument("--out", default="build/cells")
     rendered.set_defaults(run=netlist)
 
-    bench = commands.add_parser("benchparams", help="render the application parameters that the benches include")
+    bench = commands.add_parser("benches", help="render the decision benches and the parameters they include")
     bench.add_argument("spec")
     bench.add_argument("--out", default="build/benches")
-    bench.set_defaults(run=benchparams)
+    bench.set_defaults(run=benches)
 
     args = parser.parse_args(argv)
     try:

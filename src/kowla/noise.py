@@ -73,6 +73,12 @@ HOLD_L         = 1e3
 WARMUP         = 2
 SETTLED        = 0.8
 
+# A read is a decision only when outp and outn are complementary and each
+# lies within RAIL of the supply of its own rail. SETTLED only times the end
+# of a decision for the output delay and never reads one.
+RAIL           = 0.1
+UNDECIDED      = -1
+
 BRACKET        = 0.15
 SKEW           = 37e-6
 RESOLUTION     = 1e-5
@@ -446,20 +452,38 @@ def temperature(log):
     return float(found[-1])
 
 
-def bisect(levels, outputs, supply, low=-BRACKET, high=BRACKET + SKEW, resolution=RESOLUTION):
+def decision(outp, outn, supply):
+    """1 or 0 for each read of outp and outn, UNDECIDED where the two are not on opposite rails."""
+    try:
+        outp, outn = np.asarray(outp, dtype=float), np.asarray(outn, dtype=float)
+    except (TypeError, ValueError):
+        raise NoiseError("an output read is not a number") from None
+    if not (np.all(np.isfinite(outp)) and np.all(np.isfinite(outn))):
+        raise NoiseError("an output read is not a finite number")
+    if not supply > 0:
+        raise NoiseError(f"the supply is {supply!r}")
+    high, low = (1 - RAIL) * supply, RAIL * supply
+    read = np.where((outp >= high) & (outn <= low), 1, np.where((outp <= low) & (outn >= high), 0, UNDECIDED))
+    return read if read.ndim else int(read)
+
+
+def bisect(levels, outp, outn, supply, low=-BRACKET, high=BRACKET + SKEW, resolution=RESOLUTION):
     """Trip point from the bisection trials: the bracket ends first, then the halvings."""
-    if len(levels) != len(outputs) or len(levels) < 3:
-        raise NoiseError(f"{len(levels)} bisection levels against {len(outputs)} outputs")
-    if any(abs(value) < SETTLED * supply for value in outputs):
-        raise NoiseError("a bisection trial left the outputs undecided")
+    if not len(levels) == len(outp) == len(outn) or len(levels) < 3:
+        raise NoiseError(f"{len(levels)} bisection levels against {len(outp)} outp and {len(outn)} outn reads")
+    reads = decision(outp, outn, supply)
+    if np.any(reads == UNDECIDED):
+        trial = int(np.argmax(reads == UNDECIDED))
+        raise NoiseError(f"bisection trial {trial + 1} left the outputs undecided "
+                         f"(outp {outp[trial]:.4g} V, outn {outn[trial]:.4g} V)")
     if abs(levels[0] - low) > resolution or abs(levels[1] - high) > resolution:
         raise NoiseError("the bisection did not start from its bracket")
-    if outputs[0] > 0 or outputs[1] < 0:
+    if reads[0] == 1 or reads[1] == 0:
         raise NoiseError(f"{low * 1e3:g} to {high * 1e3:g} mV does not bracket the trip point")
-    for level, output in zip(levels[2:], outputs[2:]):
+    for level, read in zip(levels[2:], reads[2:]):
         if not low < level < high:
             raise NoiseError("a bisection trial lies outside the remaining bracket")
-        if output > 0:
+        if read == 1:
             high = level
         else:
             low = level
@@ -534,10 +558,23 @@ def read_decisions(path, count, periods, period, supply, warmup=WARMUP):
         raise NoiseError(f"{path} does not hold one sample a period")
     ones, undecided = [], 0
     for k in range(count):
-        difference = (waves[f"o{k}p"][1] - waves[f"o{k}n"][1])[warmup + 1:periods + 1]
-        undecided += int(np.sum(np.abs(difference) < SETTLED * supply))
-        ones.append(int(np.sum(difference > 0)))
+        outp, outn = (waves[f"o{k}{side}"][1][warmup + 1:periods + 1] for side in "pn")
+        reads = decision(outp, outn, supply)
+        undecided += int(np.sum(reads == UNDECIDED))
+        ones.append(int(np.sum(reads == 1)))
     return ones, undecided
+
+
+def kept_decisions(found, supply):
+    """True when the up copy still decides high and the dn copy low after the reversal."""
+    reads = []
+    for copy in ("up", "dn"):
+        outp, outn = figure(found, f"{copy}_outp"), figure(found, f"{copy}_outn")
+        reads.append(decision(outp, outn, supply))
+        if reads[-1] == UNDECIDED:
+            raise NoiseError(f"the {copy} copy of the window run left the outputs undecided "
+                             f"(outp {outp:.4g} V, outn {outn:.4g} V)")
+    return reads == [1, 0]
 
 
 def parse_cell(netlist, cell="comparator"):
@@ -719,8 +756,8 @@ class Bench:
         result.vtp = figure(found, "vtp")
         result.temp = temperature(log)
         trials = halvings + 2
-        result.trip = bisect(figure(found, "trial_level", trials), figure(found, "trial_output", trials),
-                             result.supply)
+        result.trip = bisect(figure(found, "trial_level", trials), figure(found, "trial_outp", trials),
+                             figure(found, "trial_outn", trials), result.supply)
         if abs(result.trip - figure(found, "trip")) > RESOLUTION:
             raise NoiseError("the trip point in the log differs from its trials")
 
@@ -798,8 +835,7 @@ class Bench:
                              prior=PRIOR, delta=DELTA, reversal=REVERSAL, close=close, stop=self.clock.stop(2),
                              sample=2 * self.clock.period, tmax=result.tmax)
             log, found, folder = self.simulate(f"window{attempt}", text)
-            if figure(found, "after_up") >= SETTLED * result.supply and \
-                    figure(found, "after_dn") <= -SETTLED * result.supply:
+            if kept_decisions(found, result.supply):
                 return
             if result.window_end >= result.delay:
                 break
@@ -829,7 +865,7 @@ class Bench:
                                          result.supply)
         result.ones, result.undecided = ones, undecided
         if undecided > MAX_UNDECIDED * self.decisions * len(levels):
-            raise NoiseError(f"{undecided} decisions had not settled at the end of their period")
+            raise NoiseError(f"{undecided} decisions left the outputs off their rails at the end of their period")
         return ones
 
     def run(self):

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from .design import ROOT
 
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters|"
@@ -153,7 +153,7 @@ def values(log, may_fail=()):
             continue
         text = match[2].rstrip(",")
         if not NUMBER.match(text):
-            continue
+            raise SpiceError(f"'{line.strip()}' is not a number")
         number = float(text)
         if not math.isfinite(number):
             raise SpiceError(f"{match[1]} is not finite")

@@ -1,0 +1,276 @@
+{#- ---------------------------------------------------------------------------
+    decision.sp.j2    Circuit and trip search of the decision benches
+    --------------------------------------------------------------------------- -#}
+
+{#- ---------------------------------------------------------------------------
+    Steps that the benches share
+    --------------------------------------------------------------------------- -#}
+
+{%- macro trial(first, second, third=none) -%}
+let period  = tlow + phase
+let width   = phase - 50p
+let shut    = phase + tlow/2 + 1n - 50p
+let tchange = tlow + phase
+let tramp   = tchange + 1n
+let edge    = tchange + tlow
+let tread   = edge + phase - 1n
+alter @vclk[pulse] = [ 0 $&supply $&tlow 50p 50p $&width $&period ]
+alter @vhold[pulse] = [ 1 0 $&opening 50p 50p $&shut $&period ]
+let first  = {{ first }}
+let second = {{ second }}
+{%- if third is none %}
+alter @vdiff[pwl] = [ 0 $&first $&tchange $&first $&tramp $&second ]
+destroy all
+tran 10p $&tread 0 $&tmax
+{%- else %}
+let third   = {{ third }}
+let falling = edge + phase
+let changed = falling + 1n
+alter @vdiff[pwl] = [ 0 $&first $&tchange $&first $&tramp $&second $&falling $&second $&changed $&third ]
+destroy all
+tran 10p $&settled 0 $&tmax
+{%- endif %}
+{%- endmacro %}
+
+{%- macro read(when) -%}
+let index = floor(mean(time le {{ when }})*length(time) + 0.5) - 1
+let p     = v(outp)[index]
+let n     = v(outn)[index]
+let high  = (p ge supply - rail)*(n le rail)
+let low   = (p le rail)*(n ge supply - rail)
+if time[length(time) - 1] lt {{ when }} - 1p
+  let stopped = 1
+  let high    = 0
+  let low     = 0
+  echo "the transient stopped before the read at $&{{ when }} s"
+end
+if (stopped eq 0) and ((high + low) eq 0)
+  let valid = 0
+  echo "outputs off their rails at $&{{ when }} s, outp $&p V and outn $&n V"
+end
+{%- endmacro %}
+
+{%- macro expect(decision) -%}
+if (valid eq 1) and (stopped eq 0) and (high ne {{ decision }})
+  let wrong = 1
+  echo "the decision at $&tread s is not the one that the input asks for"
+end
+{%- endmacro %}
+
+{%- macro void(reason, text) -%}
+echo "{{ text }}"
+meas tran {{ reason }} find v(outp) at=-1
+{%- endmacro -%}
+
+* {% block title %}{% endblock %}
+* ----------------------------------------------------------------------------
+* {{ name }}.sp    {% block description %}{% endblock %}
+* ----------------------------------------------------------------------------
+* Rendered by kowla benches from templates/benches/{{ name }}.sp.j2 and
+* templates/benches/decision.sp.j2; edit those and render again.
+
+.include "{{ parameters }}"
+
+* ----------------------------------------------------------------------------
+* Timing and accuracy
+* ----------------------------------------------------------------------------
+* The reset phase is as long as the application's, because the preamp tail
+* floats while clk is low and its state at the edge moves the trip point.
+* A decision needs only the short high phase.
+
+.param thigh = 10n
+.param tlow  = {0.5/fclk}
+.param tmax  = 1u
+.csparam thigh  = {thigh}
+.csparam tlow   = {tlow}
+.csparam tmax   = {tmax}
+.csparam supply = {vdd}
+{%- block parameters %}{% endblock %}
+
+* Steps follow the truncation error, and tmax only bounds the idle phases.
+* The default tolerances move the trip point by several millivolts, because
+* the preamp output difference is a small part of its swing.
+.option reltol=1e-4 trtol=1
+
+* ----------------------------------------------------------------------------
+* Supply, held inputs, clock and load
+* ----------------------------------------------------------------------------
+
+vdd   vdd 0 {vdd}
+vss   vss 0 0
+vcm   cm  0 {vdd/2}
+vdiff sp  cm pwl(0 0 1 0)
+einv  sn  cm sp cm -1
+
+* closed for the second half of the reset, open 1 ns before the rising edge
+vhold hold 0 pulse(1 0 {tlow-1n} 50p 50p {thigh+tlow/2+1n-50p} {thigh+tlow})
+shp   sp hp hold 0 hold_switch
+shn   sn hn hold 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0 ron=100 roff=1e12
+chp   hp 0 {chold}
+chn   hn 0 {chold}
+
+vclk  clk 0 pulse(0 {vdd} {tlow} 50p 50p {thigh-50p} {thigh+tlow})
+xdut  hp hn clk outp outn vdd vss comparator
+cloadp outp 0 {cload}
+cloadn outn 0 {cload}
+
+.control
+
+* ----------------------------------------------------------------------------
+* Trial sequence
+* ----------------------------------------------------------------------------
+* Each trial is one decision at the conditioning input, then one at the
+* trial input, read 1 ns before the clock falls. vdiff holds half the
+* differential input. A read takes outp and outn only when they are
+* complementary and each lies within a tenth of the supply of its rail.
+* Any other read makes the run void. ngspice drops a vector made after a
+* tran at the next destroy, so every vector is made here first.
+
+let bound      = 0.15
+let resolution = 50u
+let rail       = 0.1*supply
+let half       = supply/2
+let opening    = tlow - 1n
+let phase      = thigh
+let trips      = vector(2)
+let bracketed  = 1
+let valid      = 1
+let stopped    = 0
+let late       = 0
+let wrong      = 0
+let side       = 0
+let held       = 0
+let trip       = 0
+let x          = 0
+let lo         = 0
+let hi         = 0
+let trial      = 0
+let trip_mv    = 0
+let printing   = 1
+{%- for name in ("period", "width", "shut", "tchange", "tramp", "edge", "tread", "first", "second", "third",
+                 "falling", "changed", "index", "p", "n", "high", "low") %}
+let {{ "%-10s" | format(name) }} = 0
+{%- endfor %}
+{%- block variables %}{% endblock %}
+
+* ----------------------------------------------------------------------------
+* Trip point, from bisections after a low and after a high decision
+* ----------------------------------------------------------------------------
+* Close to the trip point the latch can still be deciding at the read. A
+* trial whose outputs are off their rails is therefore decided again with
+* the application's high phase, and only an output off its rail there makes
+* the run void.
+*
+* A decision that comes only after the short high phase is read as the held
+* conditioning decision, which pulls each bisection away from the trip point
+* by the same amount in opposite directions. One resolution step past the
+* end of each bracket that reads like the conditioning decision, the input
+* is therefore decided once more with the application's high phase, as long
+* as its reset. A different decision there means that late decisions moved
+* the bracket by more than the resolution, and the run is void. Within the
+* last microvolts every latch is slow, and that stays inside the step.
+
+foreach before -0.1 0.1
+  let lo = -bound
+  let hi = bound
+  let trial = 0
+  while (bracketed eq 1) and (valid eq 1) and (stopped eq 0) and (late eq 0) and ((trial lt 2) or (hi - lo gt resolution))
+    if trial eq 0
+      let x = lo
+    else
+      if trial eq 1
+        let x = hi
+      else
+        let x = (lo + hi)/2
+      end
+    end
+    {{ trial("$before/2", "x/2") | indent(4) }}
+    {{ read("tread") | indent(4) }}
+    if (valid eq 0) and (stopped eq 0)
+      echo "decided again with a high phase of $&tlow s"
+      let valid = 1
+      let phase = tlow
+      {{ trial("$before/2", "x/2") | indent(6) }}
+      {{ read("tread") | indent(6) }}
+      let phase = thigh
+    end
+    if trial eq 0
+      if high eq 1
+        let bracketed = 0
+      end
+    else
+      if trial eq 1
+        if low eq 1
+          let bracketed = 0
+        end
+      else
+        if high eq 1
+          let hi = x
+        else
+          let lo = x
+        end
+      end
+    end
+    let trial = trial + 1
+  end
+  let trips[side] = (lo + hi)/2
+
+  if (bracketed eq 1) and (valid eq 1) and (stopped eq 0) and (late eq 0)
+    let x = lo - resolution
+    let held = 0
+    if $before gt 0
+      let x = hi + resolution
+      let held = 1
+    end
+    let phase = tlow
+    {{ trial("$before/2", "x/2") | indent(4) }}
+    {{ read("tread") | indent(4) }}
+    if (valid eq 1) and (stopped eq 0) and (high ne held)
+      let late = 1
+      echo "at $&x V the decision changes with a high phase of $&tlow s"
+    end
+    let phase = thigh
+  end
+  let side = side + 1
+end
+let trip    = (trips[0] + trips[1])/2
+let trip_mv = 1000*trip
+
+if (bracketed eq 1) and (valid eq 1) and (stopped eq 0) and (late eq 0)
+{%- block measure %}{% endblock %}
+end
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+* A void run prints no figure. Its failed measure names the reason.
+
+let printing = 1
+if stopped eq 1
+  {{ void("stopped_transient", "a transient stopped before its read") | indent(2) }}
+  let printing = 0
+end
+if (printing eq 1) and (bracketed eq 0)
+  {{ void("no_trip_point", "no trip point within +/-150 mV") | indent(2) }}
+  let printing = 0
+end
+if (printing eq 1) and (valid eq 0)
+  {{ void("outputs_off_rails", "an output was read off its rail") | indent(2) }}
+  let printing = 0
+end
+if (printing eq 1) and (late eq 1)
+  {{ void("late_decision", "a decision came after the high phase") | indent(2) }}
+  let printing = 0
+end
+{%- block checks %}{% endblock %}
+if (printing eq 1) and (wrong eq 1)
+  {{ void("wrong_decision", "a decision differs from the sign of its input") | indent(2) }}
+  let printing = 0
+end
+if printing eq 1
+{%- block figures %}{% endblock %}
+end
+
+.endc
+.end

@@ -23,7 +23,7 @@ The other targets are listed in the table below.
 
 | target         | result                                                                 |
 |----------------|------------------------------------------------------------------------|
-| `views`        | netlist and bench parameters rendered into `build/` for comparison     |
+| `views`        | netlist, decision benches and their parameters rendered into `build/`  |
 | `cells`        | the same, rendered into `cells/` and `benches/` to be committed        |
 | `layout`       | `build/gds/comparator_sky130.gds` from `cells/comparator_sky130.spice` |
 | `layout-check` | the own layout rule check on that GDS                                  |
@@ -41,9 +41,9 @@ The folders are listed in the table below.
 |---------------|-----------------------------------------------------------------|
 | `specs/`      | one spec file per application                                   |
 | `designs/`    | sized designs for each kit, each saying how it was made         |
-| `templates/`  | Jinja2 netlist templates                                        |
+| `templates/`  | Jinja2 templates of the netlist and of the decision benches     |
 | `cells/`      | rendered schematic netlists, committed and checked as rebuilt   |
-| `benches/`    | ngspice decks that the sign-off runs, and their scripts         |
+| `benches/`    | rendered decks that the sign-off runs, and the noise bench      |
 | `src/kowla/`  | the tool, with the layout generators in `src/kowla/layout/`     |
 | `signoff/`    | sign-off configurations, locked limits and the pending list     |
 | `tests/`      | pytest cases, own inputs in `cases/`, fault patches in `faults/`|
