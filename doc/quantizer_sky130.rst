@@ -310,7 +310,7 @@ The extracted netlist of that run's sign-off adds 58.9 fF of wiring capacitance 
 6. Sign-off figures
 ===================
 
-The figures below come from ``signoff run signoff/quantizer_sky130.toml`` on the benches of section 4, run whole by ``bash .ci/run`` on a fresh clone with CI=true and an empty HOME (signoff 1.6c). It ended in SIGNOFF OPEN. DRC, LVS, extraction, the rebuilt views, the lock and the four faults passed, and the spec check met 8 of its 10 binding rows. Delay and energy are missed and stand in ``signoff/pending``.
+The figures below come from ``signoff run signoff/quantizer_sky130.toml`` on the benches of section 4, run whole by ``bash .ci/run`` on a fresh clone of commit 0732a49 with CI=true and an empty HOME (signoff 1.6c). It ended in SIGNOFF OPEN. DRC, LVS, extraction, the rebuilt views, the lock and the four faults passed, and the spec check met 8 of its 10 binding rows. Delay and energy are missed and stand in ``signoff/pending``.
 
 The extraction was Magic's, run by the sign-off on the GDS of ``make layout``, with parasitics "c": coupling capacitances between nets and to the substrate, 179 capacitors and 58.9 fF in all, and no wire resistance. Every bench ran on that extracted netlist. An RC extraction has not been run.
 
@@ -442,7 +442,7 @@ Both outputs can be low together for a moment while the latch regenerates (desig
 8. Run times
 ============
 
-The times of the CI run of section 6 are listed in the table below. The machine had 8 cores, shared with other simulation jobs during the run.
+The times of the CI run of section 6 are listed in the table below. The machine had 8 cores, and no other simulation ran on it during the run.
 
 .. list-table::
    :header-rows: 1
@@ -450,15 +450,42 @@ The times of the CI run of section 6 are listed in the table below. The machine 
 
    * - Step
      - Time
-   * - pytest, including three noise bench runs on the schematic
-     - 6 min 0 s
+   * - pytest, including three noise bench runs and two noise setup runs on the schematic
+     - 10 min 14 s
    * - sign-off spec check, all benches at every corner
-     - 13 min 23 s
+     - 15 min 17 s
    * - sign-off faults, four entries
-     - 3 min 31 s
+     - 4 min 9 s
    * - whole CI run (``bash .ci/run``)
-     - 23 min 41 s
+     - 30 min 36 s
+   * - CPU time of the whole CI run, user and system
+     - 143 min 47 s
 
-The CI run of commit 6236def, which changed only documents, one test, the spec file's comments and the pending list, gave the same figures at every corner, with pytest in 5 min 51 s, the spec check in 9 min 35 s, the faults in 2 min 52 s and the whole run in 18 min 58 s, while no other simulation ran on the machine.
+The CPU time lies over the plan's budget of 100 CPU minutes for both kits together, with SKY130 alone. The noise bench is the largest share, at 564 to 668 CPU seconds a corner on the extracted netlist in this run, most of it in the counting run of 2000 decisions.
 
-One noise bench run on the extracted netlist takes 390 to 440 CPU seconds at each corner, of which the counting run of 2000 decisions is most.
+The checks of section 4.1 were timed against the benches before them on the same machine, on a clone of commit 192e935 and on a copy of the sources of commit 0732a49, with ``signoff sim signoff/quantizer_sky130.toml BENCH --corner tt,ss_cold`` (for offset, the 40 and 20 mismatch samples of those corners) and ``signoff sim signoff/quantizer_sky130.toml noise --corner ff_hot``. The CPU times are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Bench
+     - Before (CPU s)
+     - After (CPU s)
+   * - offset, 60 samples
+     - 1253
+     - 1314
+   * - delay
+     - 60
+     - 54
+   * - energy
+     - 88
+     - 87
+   * - kickback
+     - 28
+     - 30
+   * - noise, ff_hot
+     - 686
+     - 653
+
+Only the offset bench grew, by 5 %, from the decision at the application's high phase that ends each bisection. The other differences are small and go both ways. The earlier CI runs of this datasheet took 17 to 24 minutes, and the noise bench 390 to 440 CPU seconds a corner. The noise bench of commit 192e935 took 686 CPU seconds at ff_hot in the run above, so the longer CI run of section 6 does not come from the checks of section 4.1.
