@@ -27,7 +27,7 @@ Each case is listed in the table below with its severity, the fix or the reason 
      - Benches that apply +/-1 mV about 0 V see only one sign once the extracted cell has a 3 mV systematic offset, so the delay run is void, the energy run misses the output toggle and every noise count is zero.
      - high
      - Every bench finds the trip point by bisection and applies its inputs about it, the energy measure fails without one toggle per decision, the noise fit needs two counts strictly inside 5 to 95 %, and the offset search fails when it does not bracket.
-     - ``test_delay_with_series_source``, ``test_energy_with_series_source``, ``test_energy_fails_without_a_toggle_at_every_decision``, ``test_offset_outside_search_range_fails`` and the 3 mV case of ``tests/test_noise.py``; trip_mv printed in every sign-off run.
+     - ``test_delay_with_series_source``, ``test_energy_with_series_source``, ``test_energy_fails_without_a_toggle_at_every_decision``, ``test_trip_point_outside_search_range_fails`` (every decision bench) and the 3 mV case of ``tests/test_noise.py``; trip_mv printed in every sign-off run.
    * - 2
      - A single-row ABBA pair leaves one device's drains at the row ends, and the extra diffusion and gate edges give 6 to 20 mV of systematic offset after extraction.
      - high
@@ -147,7 +147,7 @@ Each case is listed in the table below with its severity, the fix or the reason 
      - A decision that reaches the outputs only after the bench's 10 ns high phase is read as the held conditioning decision. It pulls the two bisections of the offset bench apart by the same amount in opposite directions, so it showed only in the stretch hysteresis row.
      - medium
      - The end of each bisection bracket that reads like the conditioning decision is decided once more with the application's 2 us high phase, and a different decision makes the run void in every decision bench.
-     - ``test_late_decisions_are_refused`` and ``test_slow_but_timely_decisions_are_taken``, on the behavioural comparator with a latch time constant of 2 ns and 0.5 ns.
+     - ``test_late_decisions_are_refused`` (latch time constant 1 ns and 2 ns), ``test_decisions_late_within_the_resolution_are_taken`` (0.85 ns) and ``test_delay_follows_the_latch_time_constant`` (0.5 ns), on the behavioural comparator.
    * - 26
      - The energy row counted only the supply current, so a clock load moved into the clk pin would leave the figure.
      - medium
